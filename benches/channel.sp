@@ -1,0 +1,76 @@
+kaptrim channel: power-up, trim, then 0 and +-80 fF
+* ----------------------------------------------------------------------------
+* channel.sp  whole channel with the trim logic in d_cosim
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2 baseline=0.9p
+.param step=80
+
+.include $ROOT/spice/kaptrim_chargeamp.spice
+.include $ROOT/spice/kaptrim_channel.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and clock
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      0  PWL(0 0 2u {vdd})
+Vref     vref_src 0  PWL(0 0 2u {vref})
+Rref     vref_src vref 10
+Vclk     clk_src  0  PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+Rclk     clk_src  clk 1k
+
+* ----------------------------------------------------------------------------
+* Sensor in charge form
+* ----------------------------------------------------------------------------
+
+* Each arm is I = d(C(t)*V)/dt, so a change of pressure moves its charge as it
+* happens; v(sig) is the signal in fF.  Steps sit mid-phase, 0.5 us long.
+Vsig     sig 0  PWL(0 0 172.5u 0 173u {step} 197.5u {step} 198u {-step})
+Barm1    plate1 membrane  I = ddt((5p + ({baseline} + v(sig)*1f)/2) * v(plate1, membrane))
+Barm2    plate2 membrane  I = ddt((5p - ({baseline} + v(sig)*1f)/2) * v(plate2, membrane))
+
+* ----------------------------------------------------------------------------
+* Channel and its loads
+* ----------------------------------------------------------------------------
+
+Xchan    vdd 0 vref clk plate1 plate2 membrane outp outn
++        sign code0 code1 code2 code3 code4 code5 amp_reset trim_clk decide  kaptrim_channel
+Cload_p  outp 0 1p
+Cload_n  outn 0 1p
+
+* Cf at this corner, from a spare pair driven by a 1 V/us ramp
+Vcf      cf_drive 0  PWL(0 0 1u 0 2u 1)
+Xcf      cf_drive 0 0 0  kaptrim_feedback_caps
+
+* ----------------------------------------------------------------------------
+* Trim logic
+* ----------------------------------------------------------------------------
+
+Vrst     rst_src 0  PWL(0 0 12u 0 12.01u {vdd})
+
+* d_cosim gives the first node of each list the highest bit of the vector.
+Aadc     [trim_clk rst_src decide] [trim_clk_d rst_n_d decide_d]  to_digital
+Atrim    [trim_clk_d rst_n_d decide_d]
++        [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d done_d oor_d]  null  trimlogic
+Adac     [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d done_d oor_d]
++        [sign code5 code4 code3 code2 code1 code0 amp_reset done oor]  to_analog
+
+.model to_digital  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+.model to_analog   dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
+.model trimlogic   d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaptrim_trim.vvp"]
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(plate1) v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) v(sig)
++     v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign)
++     v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+
+.control
+tran 20n 226u uic
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat v(plate1) v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) v(sig) v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.endc
+.end

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# channel_figures.py  figures of the channel run from its waveforms
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+GUARD = 150e-9        # sample this long before a drive edge, ahead of the strobe's kickback
+SETTLE_AT = 2.5e-6    # settling is judged this long after each drive edge
+UNIT = 1e-15          # v(sig) is in fF
+
+
+class FigureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise FigureError(f"{path}: no waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, 2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise FigureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or len(rows) < 10:
+        raise FigureError(f"{path}: too few columns or rows")
+    table = np.array(rows)
+    if not np.all(np.diff(table[:, 0]) >= 0):
+        raise FigureError(f"{path}: time does not increase")
+    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def column(data, name):
+    if name not in data:
+        raise FigureError(f"no column {name}")
+    return data[name]
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=None):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, value, at):
+    if np.any(np.asarray(at) < time[0]) or np.any(np.asarray(at) > time[-1]):
+        raise FigureError("a sample lies outside the run")
+    return np.interp(at, time, value)
+
+
+def segments(time, signal, least=1e-6):
+    """Plateaus of the signal as (level, start, end), in order; ramps are left out."""
+    level = np.round(signal * 2) / 2
+    change = np.nonzero(np.diff(level) != 0)[0]
+    bounds = [0, *(change + 1), len(level)]
+    found = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        start, end = time[first], time[last - 1]
+        if end - start >= least:
+            found.append((float(level[first]), start, end))
+    return found
+
+
+def settled_pair(time, value, edges, start, end):
+    """Settled values at the ends of the last two whole half periods inside [start, end]."""
+    inside = edges[(edges - GUARD > start) & (edges <= end)]
+    if len(inside) < 3:
+        raise FigureError(f"fewer than three drive edges between {start:.6g} and {end:.6g} s")
+    return sample(time, value, inside[-2:] - GUARD)
+
+
+def settle_errors(time, value, edges, start, end):
+    """Error 2.5 us after each edge against the end of the same half period, as a share of the step."""
+    errors = []
+    inside = edges[(edges - GUARD > start) & (edges <= end)]
+    for edge, following in zip(inside[:-1], inside[1:]):
+        before, final, early = sample(time, value, [edge - GUARD, following - GUARD, edge + SETTLE_AT])
+        step = final - before
+        if abs(step) < 1e-3:
+            raise FigureError(f"no step at the edge at {edge:.6g} s")
+        errors.append(abs(early - final) / abs(step))
+    if not errors:
+        raise FigureError(f"no whole half period between {start:.6g} and {end:.6g} s")
+    return errors
+
+
+def integral(time, value):
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(data):
+    time = column(data, "time")
+    vref = float(np.median(column(data, "v(vref_src)")[time > time[-1] / 2]))
+    vdd = float(np.median(column(data, "v(vdd)")[time > time[-1] / 2]))
+    result = {}
+
+    # Cf at the corner
+    ramp = np.gradient(column(data, "v(cf_drive)"), time)
+    window = ramp > 0.5 * ramp.max()
+    if window.sum() < 5:
+        raise FigureError("no Cf ramp")
+    cf = float(np.mean(np.abs(column(data, "i(vcf)")[window])) / np.mean(ramp[window]))
+    result["cf_ff"] = cf / UNIT
+
+    # trim outcome
+    done = column(data, "v(done)") > vdd / 2
+    if not done.any():
+        raise FigureError("DONE never rose")
+    t_done = time[np.argmax(done)]
+    bits = [column(data, f"v(code{k})")[-1] > vdd / 2 for k in range(6)]
+    result["code"] = sum(int(bit) << k for k, bit in enumerate(bits))
+    result["sign"] = int(column(data, "v(sign)")[-1] > vdd / 2)
+    result["done"] = int(done[-1])
+    result["out_of_range"] = int(column(data, "v(oor)")[-1] > vdd / 2)
+    result["done_us"] = t_done / 1e-6
+
+    # signal plateaus after trim
+    plateaus = [item for item in segments(time, column(data, "v(sig)")) if item[2] > t_done]
+    if len(plateaus) != 3 or plateaus[0][0] != 0 or plateaus[1][0] <= 0 or plateaus[2][0] >= 0:
+        raise FigureError(f"expected plateaus at 0, + and - after DONE, found {plateaus}")
+    (zero, t0, t1), (plus, t2, t3), (minus, t4, t5) = plateaus
+    t0 = max(t0, t_done)
+
+    edges = crossings(time, column(data, "v(plate1)"), vref / 2)
+    rising = crossings(time, column(data, "v(plate1)"), vref / 2, rising=True)
+    demod = column(data, "v(outp)") - column(data, "v(outn)")
+    amp = column(data, "v(xchan.aoutp)") - column(data, "v(xchan.aoutn)")
+
+    # demodulated output, mean of the two phases
+    level = {name: float(np.mean(settled_pair(time, demod, edges, start, end)))
+             for name, start, end in (("zero", t0, t1), ("plus", t2, t3), ("minus", t4, t5))}
+    gain = vref * UNIT / (2 * cf)
+    plus_error = ((level["plus"] - level["zero"]) / (gain * (plus - zero)) - 1) * 100
+    minus_error = ((level["minus"] - level["zero"]) / (gain * (minus - zero)) - 1) * 100
+    result["out_zero_v"] = level["zero"]
+    result["out_plus_v"] = level["plus"]
+    result["out_minus_v"] = level["minus"]
+    result["gain_error_pct"] = plus_error
+    result["gain_minus_error_pct"] = minus_error
+    result["function_error_pct"] = worst([plus_error, minus_error])
+    result["residual_ff"] = level["zero"] / gain
+
+    # settling on the edges of the signal plateaus
+    errors = settle_errors(time, amp, edges, t2, t3) + settle_errors(time, amp, edges, t4, t5)
+    result["settle_error_pct"] = max(errors) * 100
+
+    # power over whole periods at zero signal
+    periods = rising[(rising > t0) & (rising < t1)]
+    if len(periods) < 2:
+        raise FigureError("no whole clock period at zero signal")
+    span = (time >= periods[0]) & (time <= periods[-1])
+    power = -(column(data, "v(vdd)") * column(data, "i(vdd)") + column(data, "v(vref_src)") * column(data, "i(vref)"))
+    result["power_mw"] = integral(time[span], power[span]) / (periods[-1] - periods[0]) / 1e-3
+
+    # output excursion of each side after trim
+    after = time > t0
+    vcm = column(data, "v(xchan.vcm)")[after]
+    result["excursion_p_v"] = float(np.max(np.abs(column(data, "v(xchan.aoutp)")[after] - vcm)))
+    result["excursion_n_v"] = float(np.max(np.abs(column(data, "v(xchan.aoutn)")[after] - vcm)))
+    return result
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, argv[1] if len(argv) > 1 else "channel.dat")
+    try:
+        found = figures(read_columns(path))
+    except FigureError as error:
+        print(f"channel_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,116 @@
+comparator bench
+* ----------------------------------------------------------------------
+* comparator.sp  decisions, speed and kickback of the comparator
+* ----------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2
+.csparam vdd={vdd}
+
+* supply
+Vdd    supply 0 {vdd}
+
+* strobe from the clock generator, 100 kHz CLK through 1 kOhm
+Vclk   clks   0 PULSE(0 {vdd} 1u 10n 10n 4.99u 10u)
+Rclk   clks   clk 1k
+Xclock clk strobe trim_clk ph phb p1 p2 supply 0 kaptrim_clockgen
+Ctrim  trim_clk 0 5f
+
+* one case per clock period, changed 2 us before the rising edge
+* cases: 0.8 V -5 mV, 0.8 V +5 mV, 0.8 V -5 mV, 0.45 V +5 mV, 0.45 V -5 mV, 1.15 V +5 mV, 1.15 V -5 mV, 0.8 V +2 mV, 0.8 V -2 mV, 0.45 V +2 mV, 0.45 V -2 mV, 1.15 V +2 mV, 1.15 V -2 mV, 0.8 V +1000 mV, 0.8 V -1000 mV
+Vinp   inp_s  0 PWL(0 0.7975
++                   8u 0.7975 8.01u 0.8025
++                   18u 0.8025 18.01u 0.7975
++                   28u 0.7975 28.01u 0.4525
++                   38u 0.4525 38.01u 0.4475
++                   48u 0.4475 48.01u 1.1525
++                   58u 1.1525 58.01u 1.1475
++                   68u 1.1475 68.01u 0.8010
++                   78u 0.8010 78.01u 0.7990
++                   88u 0.7990 88.01u 0.4510
++                   98u 0.4510 98.01u 0.4490
++                   108u 0.4490 108.01u 1.1510
++                   118u 1.1510 118.01u 1.1490
++                   128u 1.1490 128.01u 1.3000
++                   138u 1.3000 138.01u 0.3000)
+Vinn   inn_s  0 PWL(0 0.8025
++                   8u 0.8025 8.01u 0.7975
++                   18u 0.7975 18.01u 0.8025
++                   28u 0.8025 28.01u 0.4475
++                   38u 0.4475 38.01u 0.4525
++                   48u 0.4525 48.01u 1.1475
++                   58u 1.1475 58.01u 1.1525
++                   68u 1.1525 68.01u 0.7990
++                   78u 0.7990 78.01u 0.8010
++                   88u 0.8010 88.01u 0.4490
++                   98u 0.4490 98.01u 0.4510
++                   108u 0.4510 108.01u 1.1490
++                   118u 1.1490 118.01u 1.1510
++                   128u 1.1510 128.01u 0.3000
++                   138u 0.3000 138.01u 1.3000)
+
+* demodulator outputs, 2 kOhm switches into 1 pF
+Rinp   inp_s  inp 2k
+Rinn   inn_s  inn 2k
+Cinp   inp    0 1p
+Cinn   inn    0 1p
+
+Xcmp   inp inn strobe decide supply 0 kaptrim_comparator
+Cbridge decide 0 5f
+
+.save v(strobe) v(decide) v(inp) v(inn)
+
+.control
+tran 0.1n 152u 0 2n
+compose expect values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+compose cm     values 0.8 0.8 0.8 0.45 0.45 1.15 1.15 0.8 0.8 0.45 0.45 1.15 1.15 0.8 0.8
+let half = 0.5 * vdd
+let high = 0.9 * vdd
+let low  = 0.1 * vdd
+let wrong = 0
+let decision = 0
+let cm_low = 10
+let cm_high = 0
+let count = length(expect)
+
+* the first edge only sets the latch
+let k = 1
+while k < count
+  let start = 10u * k + 0.5u
+  let read1 = 10u * k + 5u
+  let read2 = 10u * k + 10.5u
+  meas tran early find v(decide) at=$&read1
+  meas tran late find v(decide) at=$&read2
+  let got = early gt half
+  let kept = late gt half
+  if (got eq expect[k]) and (kept eq expect[k])
+    let cm_low = min(cm_low, cm[k])
+    let cm_high = max(cm_high, cm[k])
+  else
+    let wrong = wrong + 1
+  end
+  if k < 7
+    if expect[k] eq 1
+      meas tran tdec trig v(strobe) val=$&half rise=1 td=$&start targ v(decide) val=$&high rise=1 td=$&start
+    else
+      meas tran tdec trig v(strobe) val=$&half rise=1 td=$&start targ v(decide) val=$&low fall=1 td=$&start
+    end
+    let decision = max(decision, tdec)
+  end
+  let k = k + 1
+end
+
+* kickback at the +5 mV decision
+let diffin = v(inp) - v(inn)
+meas tran base find diffin at=10.9u
+meas tran kick_hi max diffin from=11u to=11.2u
+meas tran kick_lo min diffin from=11u to=11.2u
+let kickback_mv = max(kick_hi - base, base - kick_lo) * 1e3
+
+let decision_ns = decision * 1e9
+echo "decision_ns = $&decision_ns"
+echo "wrong_decisions = $&wrong"
+echo "cm_low_v = $&cm_low"
+echo "cm_high_v = $&cm_high"
+echo "kickback_mv = $&kickback_mv"
+.endc
+.end

@@ -1,0 +1,54 @@
+kaptrim noise: amplifier with sensor, DAC and dummy in one chopper phase
+* ----------------------------------------------------------------------------
+* noise.sp  output noise at the odd harmonics of the chopper
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2
+
+.include $ROOT/spice/kaptrim_chargeamp.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and static phase
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      0  {vdd}
+Vref     vref_src 0  {vref}
+Rref     vref_src vref 10
+Vph      ph   0  {vdd}
+Vphb     phb  0  0
+Vp1      p1   0  {vdd}
+Vp2      p2   0  0
+Vreset   amp_reset 0  0
+Vlow     low  0  0
+
+* ----------------------------------------------------------------------------
+* Sensor, DAC and dummy
+* ----------------------------------------------------------------------------
+
+Xdrive   ph phb vref plate1 plate2 vdd 0                               kaptrim_drive
+Vinject  plate1 plate1_arm  DC 0 AC 1
+C1       plate1_arm membrane  5p
+C2       plate2     membrane  5p
+Xdac     ph phb low low low low low low low membrane vref vdd 0        kaptrim_dac
+Xdummy   dummy 0                                                       kaptrim_dummy
+Xvcm     vref vcm 0                                                    kaptrim_vcm
+
+* ----------------------------------------------------------------------------
+* Amplifier, demodulator and loads
+* ----------------------------------------------------------------------------
+
+Xamp     membrane dummy aoutp aoutn p1 p2 amp_reset vcm vdd 0          kaptrim_chargeamp
+Xdemod   aoutp aoutn outp outn p1 p2 vdd 0                             kaptrim_demod
+Cload_p  outp 0 1p
+Cload_n  outn 0 1p
+
+* The 100 points fall exactly on the odd harmonics 0.1, 0.3 ... 19.9 MHz.
+.control
+ac lin 1 100k 100k
+let charge_gain = mag(v(outp, outn)) / 5p
+wrdata noise_gain.dat charge_gain
+noise v(outp, outn) Vinject lin 100 100k 19.9meg
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,53 @@
+kaptrim offset: equal arms, DAC at code zero
+* ----------------------------------------------------------------------------
+* offset.sp  input-referred offset after demodulation
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2
+
+.include $ROOT/spice/kaptrim_chargeamp.spice
+.include $ROOT/spice/kaptrim_channel.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, clock and static trim inputs
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      0  PWL(0 0 2u {vdd})
+Vref     vref_src 0  PWL(0 0 2u {vref})
+Rref     vref_src vref 10
+Vclk     clk_src  0  PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+Rclk     clk_src  clk 1k
+Vlow     low      0  0
+
+* released as the logic would, 20 ns after a falling CLK edge
+Vreset   amp_reset 0  PWL(0 0 0.5u {vdd} 40.02u {vdd} 40.03u 0)
+
+* ----------------------------------------------------------------------------
+* Sensor with equal arms, channel and loads
+* ----------------------------------------------------------------------------
+
+C1       plate1 membrane  5p
+C2       plate2 membrane  5p
+Xchan    vdd 0 vref clk plate1 plate2 membrane outp outn
++        low low low low low low low amp_reset trim_clk decide  kaptrim_channel
+Cload_p  outp 0 1p
+Cload_n  outn 0 1p
+Ctrim    trim_clk 0 5f
+
+* Cf at this corner, from a spare pair driven by a 1 V/us ramp
+Vcf      cf_drive 0  PWL(0 0 1u 0 2u 1)
+Xcf      cf_drive 0 0 0  kaptrim_feedback_caps
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+* Samples sit 100 ns ahead of the CLK edges, before the strobe and the drive edge.
+.save v(outp) v(outn) i(Vcf)
+.tran 20n 80.5u uic
+.meas tran cf_current avg i(Vcf) from=1.2u to=1.8u
+.meas tran out_a      find v(outp,outn) at=74.9u
+.meas tran out_b      find v(outp,outn) at=79.9u
+.meas tran offset_mv  param='(out_a + out_b) / 2 * 1000'
+.meas tran offset_ff  param='(out_a + out_b) / 2 * 2 * abs(cf_current) / 1e6 / vref * 1e15'
+.end

@@ -1,0 +1,118 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. --------------------------------------------------------------------------
+
+==========================
+kaptrim plan review record
+==========================
+
+1 Findings
+==========
+
+The plan was read against the specification by reviewers who had no part in
+it. Each finding below names a failing case, and the plan was changed before
+the design started. The table gives the case, its severity, the fix and the
+test or run that covers it. A run that does not exist yet is named as not
+covered, with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Strobing the comparator, registering DECIDE and changing the code on
+       one edge made every trial use the previous decision. At tt and
+       +0.9 pF the search ended at code 0 or 32 instead of 22.
+     - high
+     - Strobe at the CLK edge, TRIM_CLK about 20 ns later, drive edges 40 ns
+       or later. The code changes under AMP_RESET.
+     - Channel bench at tt and +0.9 pF prints the code and the residual
+       (row function_tt and the residual row). The trim testbench's channel
+       stand-in changes DECIDE only a comparator delay after the strobe.
+   * - DR2
+     - A PMOS input pair had about 0.07 V of tail headroom at 1.7 V and
+       -20 C.
+     - high
+     - nfet_01v8_lvt input pair, pfet_01v8_lvt wherever a PMOS must conduct
+       at 1.7 V.
+     - Gain and function rows at ss_cold on the channel bench. The DC gain
+       over the output swing at ss_cold and sf_cold is not yet a bench of
+       its own.
+   * - DR3
+     - Standard-threshold transmission gates near 0.8 V sat in a dead band at
+       ss_cold.
+     - medium
+     - kaptrim_switch of lvt devices, sized for the demodulator's 5 kOhm.
+     - Switch bench (row switch_ron) over 0.3 to 1.3 V at every corner;
+       residual row at ss_cold.
+   * - DR4
+     - The swing budget missed the output centre offset, and a bench with a
+       switched capacitance moves the whole signal charge at the next edge.
+     - high
+     - Sensor arms in charge form, final code loaded under reset, swing of
+       +-0.35 V a side at ss_cold.
+     - Channel bench models each arm as I = d(C(t)V)/dt and prints each
+       side's peak excursion (excursion_p_v, excursion_n_v) beside the
+       function error.
+   * - DR5
+     - The settling figure on the zero-signal edges is below the solver's
+       tolerance.
+     - medium
+     - Settling taken on the edges after the +80 fF and -80 fF steps against
+       the end of the same half period, reltol 1e-4.
+     - Channel bench (settle_error_pct). The run at reltol 1e-5 is recorded
+       in the README's results.
+   * - DR6
+     - The budgets left out the input pair's gate capacitance and took the
+       flicker corner at DC.
+     - medium
+     - Cin of 17 pF in every budget, input length chosen for the lowest
+       folded noise, DC gain of 80 dB or more.
+     - Noise bench folds the output noise at the odd harmonics of 100 kHz,
+       flicker included, with the real input pair, sensor, DAC and dummy.
+   * - DR7
+     - Unequal coupling of a 1.8 V clock line into MEMBRANE and the dummy
+       input uses the whole offset budget.
+     - medium
+     - Net unequal coupling held to 0.5 fF by symmetric routing with
+       grounded shields.
+     - Not covered yet. It needs the drawn core and the offset bench on its
+       extracted netlist, which do not exist yet.
+   * - DR8
+     - The DAC reaches only 2.15 pF at cap_low.
+     - low
+     - The 40 fF unit stays, OUT_OF_RANGE flags a baseline beyond reach, and
+       the range at cap_low is stated as unmet.
+     - Row dac_reach at tt. The trim testbench checks OUT_OF_RANGE at
+       +-2.6 pF. The ff_hot run at 2.4 pF has not been made yet.
+
+2 Cases from a second reading
+=============================
+
+Two more cases were found by reading the plan and the specification. They
+were not simulated when they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 28 30
+
+   * - Case
+     - Failing case
+     - Status
+     - Test or run
+   * - R2.1
+     - A stored code released with pressure applied (+160 fF at ss_cold)
+       steps the output by 0.48 V a side at the first edge, so the centre
+       sits 0.24 V off and the OTA leaves its high-gain range for seconds.
+     - Still open. A fast-recovery mode of the pseudo-resistors is not built.
+     - Listed on the pending list. No channel run releases at +-160 fF yet.
+   * - R2.2
+     - The offset bench holds only mismatch samples, while the main offset
+       source is layout coupling into the two inputs.
+     - Not built yet. There is no drawn core.
+     - Listed on the pending list with the core layout.

@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_channel_figures.py  channel figures on waveforms with known answers
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import channel_figures as cf  # noqa: E402
+
+VREF = 1.2
+CF = 210e-15
+TAU = 0.4e-6
+NAMES = ["time", "v(plate1)", "v(outp)", "v(outn)", "v(xchan.aoutp)", "v(xchan.aoutn)", "v(xchan.vcm)",
+         "v(sig)", "v(vdd)", "v(vref_src)", "i(vdd)", "i(vref)", "i(vcf)", "v(cf_drive)", "v(done)",
+         "v(oor)", "v(sign)"] + [f"v(code{k})" for k in range(6)]
+
+
+def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130e-6):
+    """A run whose figures are known: gains off by the given shares, settling with TAU."""
+    time = np.arange(0, 226e-6, 10e-9)
+    gain = VREF * 1e-15 / (2 * CF)
+    edges = np.sort(np.concatenate([np.arange(5.04e-6, 226e-6, 10e-6), np.arange(10.04e-6, 226e-6, 10e-6)]))
+    phase = np.searchsorted(edges, time) % 2 == 1
+    plate = np.where(phase, VREF, 0.0)
+
+    signal = np.interp(time, [0, 172.5e-6, 173e-6, 197.5e-6, 198e-6, 1], [0, 0, 80, 80, -80, -80])
+    scale = np.where(signal > 0, 1 + plus_error, 1 + minus_error)
+    demod = gain * (residual + signal * scale)
+
+    amp = np.zeros_like(time)
+    value, last = 0.0, 0
+    for index, edge in enumerate(list(edges) + [time[-1] + 1]):
+        stop = np.searchsorted(time, edge)
+        target = (demod[last] if index % 2 == 1 else -demod[last]) if index > 0 else 0.0
+        amp[last:stop] = target + (value - target) * np.exp(-(time[last:stop] - time[last]) / TAU)
+        value, last = amp[stop - 1] if stop > last else value, stop
+
+    ramp = np.interp(time, [0, 1e-6, 2e-6, 1], [0, 0, 1, 1])
+    columns = {
+        "time": time, "v(plate1)": plate, "v(outp)": 0.8 + demod / 2, "v(outn)": 0.8 - demod / 2,
+        "v(xchan.aoutp)": 0.8 + amp / 2, "v(xchan.aoutn)": 0.8 - amp / 2, "v(xchan.vcm)": np.full_like(time, 0.8),
+        "v(sig)": signal, "v(vdd)": np.full_like(time, 1.8), "v(vref_src)": np.full_like(time, VREF),
+        "i(vdd)": np.full_like(time, -0.3e-3), "i(vref)": np.full_like(time, -0.1e-3),
+        "i(vcf)": -CF * np.gradient(ramp, time), "v(cf_drive)": ramp,
+        "v(done)": np.where(time > done_at, 1.8, 0.0), "v(oor)": np.zeros_like(time), "v(sign)": np.zeros_like(time),
+    }
+    for k in range(6):
+        columns[f"v(code{k})"] = np.full_like(time, 1.8 if code >> k & 1 else 0.0)
+    return columns
+
+
+def write(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(NAMES) + "\n")
+        table = np.column_stack([columns[name] for name in NAMES])
+        np.savetxt(handle, table, fmt="%.9e")
+
+
+def test_known_gain_residual_and_power():
+    found = cf.figures(channel(plus_error=-0.02, minus_error=0.01, residual=20.0))
+    assert found["cf_ff"] == pytest.approx(210, rel=1e-3)
+    assert found["gain_error_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert found["gain_minus_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert found["residual_ff"] == pytest.approx(20.0, abs=0.05)
+    assert found["power_mw"] == pytest.approx(0.3 * 1.8 + 0.1 * 1.2, rel=1e-3)
+    assert found["code"] == 22 and found["sign"] == 0 and found["done"] == 1
+
+
+def test_function_error_takes_the_larger_of_both_orders():
+    assert cf.figures(channel(plus_error=-0.01, minus_error=0.03))["function_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert cf.figures(channel(plus_error=0.03, minus_error=-0.01))["function_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert cf.figures(channel(plus_error=-0.03, minus_error=0.01))["function_error_pct"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_negative_residual_keeps_its_sign():
+    assert cf.figures(channel(residual=-35.0))["residual_ff"] == pytest.approx(-35.0, abs=0.05)
+
+
+def test_settling_of_a_known_time_constant():
+    expected = math.exp(-cf.SETTLE_AT / TAU) * 100
+    assert cf.figures(channel())["settle_error_pct"] == pytest.approx(expected, rel=0.05)
+
+
+def test_round_trip_through_a_file(tmp_path):
+    path = tmp_path / "channel.dat"
+    write(path, channel(plus_error=-0.02))
+    assert cf.figures(cf.read_columns(str(path)))["gain_error_pct"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(cf.FigureError):
+        cf.read_columns(str(tmp_path / "none.dat"))
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert cf.main(["channel_figures.py"]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "channel.dat"
+    write(path, channel())
+    with open(path, "a") as handle:
+        handle.write("2.3e-04 nan? 1\n")
+    with pytest.raises(cf.FigureError):
+        cf.read_columns(str(path))
+
+
+def test_missing_column_fails():
+    columns = channel()
+    del columns["v(xchan.aoutp)"]
+    with pytest.raises(cf.FigureError):
+        cf.figures(columns)
+
+
+def test_trim_that_never_ends_fails():
+    with pytest.raises(cf.FigureError):
+        cf.figures(channel(done_at=1.0))
