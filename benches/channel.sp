@@ -23,11 +23,25 @@ Rclk     clk_src  clk 1k
 * Sensor in charge form
 * ----------------------------------------------------------------------------
 
-* Each arm is I = d(C(t)*V)/dt, so a change of pressure moves its charge as it
-* happens; v(sig) is the signal in fF.  Steps sit mid-phase, 0.5 us long.
+* Each arm is a fixed capacitor plus its change dC(t) in charge form,
+* I = d(dC*V)/dt, so a change of pressure moves its charge as it happens.
+* The products are built from the currents of two isolated 1 pF replicas
+* and a 1 nF rate capacitor, because ngspice's ddt() in a B source stalls
+* the solver at the plate edges.  v(sig) is the signal in fF, stepped
+* mid-phase over 0.5 us.
 Vsig     sig 0  PWL(0 0 172.5u 0 173u {step} 197.5u {step} 198u {-step})
-Barm1    plate1 membrane  I = ddt((5p + ({baseline} + v(sig)*1f)/2) * v(plate1, membrane))
-Barm2    plate2 membrane  I = ddt((5p - ({baseline} + v(sig)*1f)/2) * v(plate2, membrane))
+C1       plate1 membrane  {5p + baseline/2}
+C2       plate2 membrane  {5p - baseline/2}
+Esense1  sense1 0  plate1 membrane 1
+Csense1  sense1 sense1_i  1p
+Vsense1  sense1_i 0  0
+Esense2  sense2 0  plate2 membrane 1
+Csense2  sense2 sense2_i  1p
+Vsense2  sense2_i 0  0
+Crate    sig sig_i  1n
+Vrate    sig_i 0  0
+Barm1    plate1 membrane  I = v(sig)*0.5f*i(Vsense1)/1p + v(plate1,membrane)*0.5f*i(Vrate)/1n
+Barm2    plate2 membrane  I = -v(sig)*0.5f*i(Vsense2)/1p - v(plate2,membrane)*0.5f*i(Vrate)/1n
 
 * ----------------------------------------------------------------------------
 * Channel and its loads

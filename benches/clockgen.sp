@@ -89,19 +89,7 @@ let trim_to_drive_ns   = min(ph_r - trim_r, ph_f - trim_f) * 1e9
 let ph_skew_ns         = max(abs(ph_r - phb_f), abs(ph_f - phb_r)) * 1e9
 let nonoverlap_ns      = min(p1_on - p2_off, p2_on - p1_off) * 1e9
 let p_inside_ph_ns     = min(min(p1_on - ph_r, ph_f - p1_off), min(p2_on - phb_r, phb_f - p2_off)) * 1e9
-let p1_after_ph_ns = (p1_on - ph_r) * 1e9
-let p1_before_ph_ns = (ph_f - p1_off) * 1e9
-let p2_after_phb_ns = (p2_on - phb_r) * 1e9
-let p2_before_phb_ns = (phb_f - p2_off) * 1e9
-echo "debug = $&p1_after_ph_ns $&p1_before_ph_ns $&p2_after_phb_ns $&p2_before_phb_ns"
 let plate_skew_ns      = max(abs(pl1_r - pl2_f), abs(pl1_f - pl2_r)) * 1e9
-let d1 = (pl1_r - ph_r) * 1e9
-let d2 = (pl2_f - ph_r) * 1e9
-let d3 = (pl1_f - ph_r) * 1e9
-let d4 = (pl2_r - ph_r) * 1e9
-let d5 = (bot_f - ph_r) * 1e9
-let d6 = (bot_r - ph_r) * 1e9
-echo "debug2 = $&d1 $&d2 $&d3 $&d4 $&d5 $&d6"
 let dac_plate_skew_ns  = max(abs(bot_f - pl2_f), abs(bot_r - pl2_r)) * 1e9
 let clockgen_current_ua = -iavg * 1e6
 let clockgen_static_ua = -istat * 1e6

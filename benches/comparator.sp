@@ -60,7 +60,8 @@ Cbridge decide 0 5f
 .save v(strobe) v(decide) v(inp) v(inn)
 
 .control
-tran 0.1n 152u 0 2n
+* a 2 ns step lets Newton throw the settled latch into its other state at ff_hot
+tran 0.1n 152u 0 0.5n
 compose expect values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose cm     values 0.8 0.8 0.8 0.45 0.45 1.15 1.15 0.8 0.8 0.45 0.45 1.15 1.15 0.8 0.8
 let half = 0.5 * vdd

@@ -16,107 +16,108 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=CMFB}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VBPC}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=VBNC}
-C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=VBT}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
-C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=VBNI}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=VBT}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
+C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {10 x 12/0.5 a side, 100 uA, gm about 1.9 mS} 90 -20 0 0 0.2 0.2 {}
+T {10 x 12/0.5 a side, 100 uA, gm about 2 mS} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M4 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=M5 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l17 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l17 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l18 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M6 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l21 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l21 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M7 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l25 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l25 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=M8 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l29 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l29 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l30 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M9 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l33 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l33 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M10 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 600 0 0 {name=M11 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 1 {name=l41 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l41 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l42 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l43 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M12 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 570 0 1 {name=l45 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l45 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l46 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l47 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M13 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l49 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l49 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l51 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=M14 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 1 {name=l53 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 720 770 0 1 {name=l53 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l54 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l55 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M15 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M16 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l63 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M17 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 970 0 1 {name=l65 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 720 970 0 1 {name=l65 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l66 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l67 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 1000 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1000 0 0 {name=M18 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l69 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l69 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l70 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l71 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 1000 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M19 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l73 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l73 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l75 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=M20 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l78 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l79 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l80 sig_type=std_logic lab=VSS}
@@ -126,62 +127,73 @@ C {devices/lab_pin.sym} 1380 1200 0 0 {name=l82 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {20 bias units, 200 uA} 1490 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=M22 W=60 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l85 sig_type=std_logic lab=FOLDN}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {12 bias units, 120 uA} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M23 W=60 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1430 0 1 {name=l89 sig_type=std_logic lab=FOLDP}
-C {devices/lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 720 1370 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=M24 W=20 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1430 0 1 {name=l93 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1380 1400 0 0 {name=l94 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 1420 1370 0 1 {name=l95 sig_type=std_logic lab=FOLDN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M30 W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l85 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=VBNI}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l87 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {hides the short input pair from the fold node} 90 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1400 0 0 {name=M31 W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1370 0 1 {name=l89 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=VBNI}
+C {devices/lab_pin.sym} 720 1430 0 1 {name=l91 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=M22 W=720 L=4 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1430 0 1 {name=l93 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l94 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 1400 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {20 uA branch} 1490 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M25 W=20 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l97 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=FOLDP}
+T {12 bias units, 120 uA; long and wide for a low gds at 0.15 V Vdsat} 1490 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M23 W=720 L=4 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l97 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1600 0 0 {name=M26 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1570 0 1 {name=l101 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l102 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 720 1630 0 1 {name=l103 sig_type=std_logic lab=SINKN}
-C {devices/lab_pin.sym} 720 1600 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=M27 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1570 0 1 {name=l105 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1380 1600 0 0 {name=l106 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1420 1630 0 1 {name=l107 sig_type=std_logic lab=SINKP}
-C {devices/lab_pin.sym} 1420 1600 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M28 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l109 sig_type=std_logic lab=SINKN}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l110 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=M24 W=120 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=l101 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l102 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=l103 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {20 uA branch, gm/gds about 100} 790 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1600 0 0 {name=M25 W=120 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l105 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l106 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=l107 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M26 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l109 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l110 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l111 sig_type=std_logic lab=SINKN}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {four VBN units, set by the CMFB} 90 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1800 0 0 {name=M29 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1770 0 1 {name=l113 sig_type=std_logic lab=SINKP}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l114 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 720 1830 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1800 0 0 {name=M27 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1770 0 1 {name=l113 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l114 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l115 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} 720 1800 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1400 1800 0 0 {name=C1 value=15f m=1}
-C {devices/lab_pin.sym} 1400 1770 0 1 {name=l117 sig_type=std_logic lab=FOLDN}
-C {devices/lab_pin.sym} 1400 1830 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 1490 1780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2000 0 0 {name=C2 value=15f m=1}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l119 sig_type=std_logic lab=FOLDP}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 90 1980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 2000 0 0 {name=C3 value=20f m=1}
-C {devices/lab_pin.sym} 700 1970 0 1 {name=l121 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 700 2030 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1800 0 0 {name=M28 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l117 sig_type=std_logic lab=SINKN}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l118 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {four VBN units, short to keep the gate load on the CMFB small} 1490 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M29 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l121 sig_type=std_logic lab=SINKP}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 700 2000 0 0 {name=C1 value=15f m=1}
+C {devices/lab_pin.sym} 700 1970 0 1 {name=l125 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 700 2030 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {wire load, estimated} 790 1980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 2000 0 0 {name=C4 value=20f m=1}
-C {devices/lab_pin.sym} 1400 1970 0 1 {name=l123 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1400 2030 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1400 2000 0 0 {name=C2 value=15f m=1}
+C {devices/lab_pin.sym} 1400 1970 0 1 {name=l127 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1400 2030 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {wire load, estimated} 1490 1980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2200 0 0 {name=C3 value=20f m=1}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l129 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 90 2180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 2200 0 0 {name=C4 value=20f m=1}
+C {devices/lab_pin.sym} 700 2170 0 1 {name=l131 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 700 2230 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 790 2180 0 0 0.2 0.2 {}

@@ -1,0 +1,140 @@
+* loop.sp  phase margins of the charge amplifier loops
+* ----------------------------------------------------------------------------
+* loop.sp  phase margins of the charge amplifier loops
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2
+
+* supplies and static phase
+Vdd    vdd   0 {vdd}
+Vref   plate 0 {vref}
+Vcm    vcms  0 {2*vref/3}
+Rcm    vcms  vcm 130k
+Ccm    vcm   0 4p
+Vp1    p1    0 {vdd}
+Vp2    p2    0 0
+Vrst   rst   0 0
+
+* sensor, DAC and dummy
+Cs1    inp   plate 5p
+Cs2    inp   0     5p
+Xdac   inp   0     sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
+Cd1    inn   0     5p
+Cd2    inn   0     5p
+Xrep   inn   0     sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
+Xdum   inn   0     sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
+Clp    outp  0 1.8p
+Cln    outn  0 1.8p
+
+* charge amplifier, opened at the OTA outputs and at the hold's sense gates
+Xbias  vbp vbpc vbnc vbni vbn vbt vdd 0                  kaptrim_bias
+Xota   inp inn outpa outna cmfb vbp vbpc vbnc vbni vbt vdd 0 kaptrim_ota
+Xcf    inp outn inn outp                                 kaptrim_feedback_caps
+Xrp    inp outn                                          kaptrim_pseudores
+Xrn    inn outp                                          kaptrim_pseudores
+Xresp  inp outn rst vdd 0                                kaptrim_switch
+Xresn  inn outp rst vdd 0                                kaptrim_switch
+Xcmfb  outp outn vcm vbn cmfb p1 p2 vdd 0                kaptrim_cmfb
+Xicm   senp senn inp inn vcm vbt vbni vbpc rst vdd 0 kaptrim_icmfb
+
+* probes, voltage in series and current into the far side
+Vbp    outpa outp dc 0 ac 0
+Vbn    outna outn dc 0 ac 0
+Ibp    0 outp dc 0 ac 0
+Ibn    0 outn dc 0 ac 0
+Vsp    inp   senp dc 0 ac 0
+Vsn    inn   senn dc 0 ac 0
+Isp    0 senp dc 0 ac 0
+Isn    0 senn dc 0 ac 0
+
+* DC operating point only: the switched-capacitor CMFB and the pseudo-resistors leave
+* these nodes without a DC path, so weak bench elements set them and fall out above 1 Hz.
+* gmin is lowered because its default 1 pS on each junction outweighs the servo pseudo-resistor.
+.option gmin=1e-15
+Rdcp   inp outn 1e9
+Rdcn   inn outp 1e9
+Ecm    cmref 0 value = {v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcm))}
+Rcmdc  cmref cmfb 1e10
+
+.control
+set num_threads=1
+save all
+op
+let vout_cm = (v(outp)+v(outn))/2
+let vin_cm = (v(inp)+v(inn))/2
+let hold_v = v(xicm.hold)
+echo "out_cm_v = $&vout_cm"
+echo "in_cm_v = $&vin_cm"
+echo "hold_v = $&hold_v"
+
+* differential mode
+alter @Vbp[acmag] = 1
+alter @Vbn[acmag] = -1
+ac dec 20 100 1g
+alter @Vbp[acmag] = 0
+alter @Vbn[acmag] = 0
+alter @Ibp[acmag] = 1
+alter @Ibn[acmag] = -1
+ac dec 20 100 1g
+alter @Ibp[acmag] = 0
+alter @Ibn[acmag] = 0
+
+* output common mode
+alter @Vbp[acmag] = 1
+alter @Vbn[acmag] = 1
+ac dec 20 100 1g
+alter @Vbp[acmag] = 0
+alter @Vbn[acmag] = 0
+alter @Ibp[acmag] = 1
+alter @Ibn[acmag] = 1
+ac dec 20 100 1g
+alter @Ibp[acmag] = 0
+alter @Ibn[acmag] = 0
+
+* input common mode
+alter @Vsp[acmag] = 1
+alter @Vsn[acmag] = 1
+ac dec 20 100 1g
+alter @Vsp[acmag] = 0
+alter @Vsn[acmag] = 0
+alter @Isp[acmag] = 1
+alter @Isn[acmag] = 1
+ac dec 20 100 1g
+
+* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2)
+let tv1 = -(ac1.v(outpa) - ac1.v(outna)) / (ac1.v(outp) - ac1.v(outn))
+let id1 = ac2.i(Vbp) - ac2.i(Vbn)
+let ti1 = -id1 / (id1 + 2)
+let tdiff = (tv1*ti1 - 1) / (tv1 + ti1 + 2)
+let tv2 = -(ac3.v(outpa) + ac3.v(outna)) / (ac3.v(outp) + ac3.v(outn))
+let id2 = ac4.i(Vbp) + ac4.i(Vbn)
+let ti2 = -id2 / (id2 + 2)
+let tocm = (tv2*ti2 - 1) / (tv2 + ti2 + 2)
+let tv3 = -(ac5.v(inp) + ac5.v(inn)) / (ac5.v(senp) + ac5.v(senn))
+let id3 = ac6.i(Vsp) + ac6.i(Vsn)
+let ti3 = -id3 / (id3 + 2)
+let ticm = (tv3*ti3 - 1) / (tv3 + ti3 + 2)
+
+let mag_diff = mag(tdiff)
+let mag_ocm = mag(tocm)
+let mag_icm = mag(ticm)
+let ph_diff = 180 + 180/pi*cph(tdiff)
+let ph_ocm = 180 + 180/pi*cph(tocm)
+let ph_icm = 180 + 180/pi*cph(ticm)
+let lf_icm = mag_icm[20]
+let icm_10k = mag_icm[40]
+let lf_diff = db(mag_diff[20])
+
+meas ac ugf_diff_hz when mag_diff=1 fall=last
+meas ac ugf_ocm_hz when mag_ocm=1 fall=last
+meas ac ugf_icm_hz when mag_icm=1 fall=last
+meas ac pm_diff_deg find ph_diff at=ugf_diff_hz
+meas ac pm_ocm_deg find ph_ocm at=ugf_ocm_hz
+meas ac pm_icm_deg find ph_icm at=ugf_icm_hz
+let pm = min(min(pm_diff_deg, pm_ocm_deg), pm_icm_deg)
+echo "pm_deg = $&pm"
+echo "icm_loop_gain_1k = $&lf_icm"
+echo "icm_loop_gain_10k = $&icm_10k"
+echo "diff_loop_gain_1k_db = $&lf_diff"
+.endc
+.end
