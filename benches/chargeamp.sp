@@ -38,6 +38,10 @@ Xdac   inp    0    sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
 Xrep   inn    0    sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
 Xdum   inn    0    sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
 
+* copy of the feedback capacitors, so that the step is judged against Cf at the corner
+Xcfref pl1    cfq  pl1  cfq  kaptrim_feedback_caps
+Vcfq   cfq    0    0
+
 * amplifier and the demodulator and comparator load
 Xamp   inp inn outp outn p1 p2 rst vcm vdd 0 kaptrim_chargeamp
 Clp    outp   0    1.8p
@@ -45,7 +49,7 @@ Cln    outn   0    1.8p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) i(Vdd) v(vdd) v(xamp.xicm.hold) v(vrefa)
+save v(outp) v(outn) v(inp) v(inn) i(Vdd) i(Vcfq) v(vdd) v(xamp.xicm.hold) v(vrefa)
 tran 2n 76u 0 5n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2
@@ -58,7 +62,11 @@ meas tran lvl_c find vod at=74.98u
 meas tran vref_v avg v(vrefa) from=60u to=70u
 let step_fall = lvl_a - lvl_b
 let step_rise = lvl_c - lvl_b
-let ideal = vref_v * 80f / 200f
+meas tran qcf integ i(Vcfq) from=64.9u to=65.9u
+let cf_f = abs(qcf) / vref_v / 2
+let ideal = vref_v * 80f / cf_f
+echo "cf_ff = $&cf_f"
+
 let gain_error_pct = 100 * ((step_fall + step_rise)/2 / ideal - 1)
 echo "step_v = $&step_fall"
 echo "step_rise_v = $&step_rise"

@@ -48,9 +48,7 @@ Isp    0 senp dc 0 ac 0
 Isn    0 senn dc 0 ac 0
 
 * DC operating point only: the switched-capacitor CMFB and the pseudo-resistors leave
-* these nodes without a DC path, so weak bench elements set them and fall out above 1 Hz.
-* gmin is lowered because its default 1 pS on each junction outweighs the servo pseudo-resistor.
-.option gmin=1e-15
+* these nodes without a DC path, so weak bench elements set them and fall out above 1 Hz
 Rdcp   inp outn 1e9
 Rdcn   inn outp 1e9
 Ecm    cmref 0 value = {v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcm))}

@@ -82,7 +82,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R2 W=0.35 L=150 model=res_high_
 C {devices/lab_pin.sym} 0 830 0 1 {name=l46 sig_type=std_logic lab=DRIVE_RC}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l47 sig_type=std_logic lab=TRIM_DB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {150 kOhm and 0.3 pF, drive edge 33 ns after the trim clock} 90 780 0 0 0.2 0.2 {}
+T {150 kOhm and 0.3 pF, drive edge about 37 ns after the trim clock} 90 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=C2 W=12.1 L=12.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l49 sig_type=std_logic lab=DRIVE_RC}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l67 sig_type=std_logic lab=PH_A}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l68 sig_type=std_logic lab=DRIVE_DB}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {PH path, three inverters} 90 1180 0 0 0.2 0.2 {}
+T {PH path, five inverters} 90 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP16 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l71 sig_type=std_logic lab=PH_A}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l72 sig_type=std_logic lab=DRIVE_DB}

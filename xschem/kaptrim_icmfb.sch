@@ -102,12 +102,12 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=REFERENCE}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l63 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M17 W=20 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M17 W=30 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l65 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l66 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1000 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {two bias units, 20 uA} 790 980 0 0 0.2 0.2 {}
+T {three bias units, 30 uA, for settling at ss_cold} 790 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1000 0 0 {name=M18 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 970 0 1 {name=l69 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l70 sig_type=std_logic lab=VBNI}
@@ -143,39 +143,48 @@ C {xschem/kaptrim_pseudores.sym} 1400 1400 0 0 {name=X1}
 C {devices/lab_pin.sym} 1320 1400 0 0 {name=l93 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1480 1400 0 1 {name=l94 sig_type=std_logic lab=SERVO}
 T {ties the servo gate to HOLD below 1 Hz, so HOLD rests near VCM and never drifts to a rail} 1490 1380 0 0 0.2 0.2 {}
-C {xschem/kaptrim_switch.sym} 0 1600 0 0 {name=X2}
-C {devices/lab_pin.sym} -80 1600 0 0 {name=l95 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 80 1600 0 1 {name=l96 sig_type=std_logic lab=SERVO}
-C {devices/lab_pin.sym} -40 1560 0 0 {name=l97 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -40 1640 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {recentres HOLD while the amplifier is reset} 90 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=C1 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l100 sig_type=std_logic lab=SERVO}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {2 pF, servo below 3 kHz at ff_hot} 790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1570 0 1 {name=l102 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 1400 1630 0 1 {name=l103 sig_type=std_logic lab=HOLD}
-T {Cinj, 4 x 250 fF a side from the one HOLD node} 1490 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C3 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l104 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l105 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1800 0 0 {name=C4 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1770 0 1 {name=l106 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 700 1830 0 1 {name=l107 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1800 0 0 {name=C5 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1770 0 1 {name=l108 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 1400 1830 0 1 {name=l109 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C6 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l110 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l111 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C7 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1970 0 1 {name=l112 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 700 2030 0 1 {name=l113 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2000 0 0 {name=C8 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1970 0 1 {name=l114 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 1400 2030 0 1 {name=l115 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l116 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l117 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M25 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 sig_type=std_logic lab=SERVO}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l97 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l98 sig_type=std_logic lab=HOLD}
+T {recentres HOLD during reset; body on HOLD so that no junction leaks SERVO to a rail} 90 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=M26 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=l99 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l100 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=l103 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l104 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C1 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l107 sig_type=std_logic lab=SERVO}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {2 pF, servo below 3 kHz at ff_hot} 90 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1800 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1770 0 1 {name=l109 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 700 1830 0 1 {name=l110 sig_type=std_logic lab=HOLD}
+T {Cinj, 4 x 250 fF a side from the one HOLD node} 790 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1800 0 0 {name=C3 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1770 0 1 {name=l111 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 1400 1830 0 1 {name=l112 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C4 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1970 0 1 {name=l113 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=l114 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C5 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1970 0 1 {name=l115 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 700 2030 0 1 {name=l116 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2000 0 0 {name=C6 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1970 0 1 {name=l117 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 1400 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C7 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l119 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=l120 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2200 0 0 {name=C8 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2170 0 1 {name=l121 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 700 2230 0 1 {name=l122 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2200 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2170 0 1 {name=l123 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 1400 2230 0 1 {name=l124 sig_type=std_logic lab=HOLD}
