@@ -33,10 +33,74 @@ Rpl2   pl2s   pl2  200
 C1     pl1    inp  {5p + 40f}
 C2     pl2    inp  {5p - 40f}
 
-* DAC at zero code and the dummy
-Xdac   inp    0    sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
-Xrep   inn    0    sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
-Xdum   inn    0    sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
+* DAC at zero code, unit by unit, and the dummy, so that the MIM corner
+* leaves the inputs as unequal as in the channel
+Xu1    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu2    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu3    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu4    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu5    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu6    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu7    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu8    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu9    inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu10   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu11   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu12   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu13   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu14   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu15   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu16   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu17   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu18   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu19   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu20   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu21   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu22   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu23   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu24   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu25   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu26   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu27   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu28   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu29   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu30   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu31   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu32   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu33   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu34   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu35   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu36   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu37   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu38   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu39   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu40   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu41   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu42   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu43   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu44   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu45   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu46   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu47   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu48   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu49   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu50   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu51   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu52   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu53   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu54   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu55   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu56   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu57   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu58   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu59   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu60   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu61   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu62   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu63   inp    0    sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xdummy inn    0    kaptrim_dummy
+Cwmem  inp    0    60f
+Cwdum  inn    0    60f
 
 * copy of the feedback capacitors, so that the step is judged against Cf at the corner
 Xcfref pl1    cfq  pl1  cfq  kaptrim_feedback_caps
@@ -80,6 +144,25 @@ let settle_fall_pct = 100 * abs(set_fall - lvl_b) / step_fall
 let settle_rise_pct = 100 * abs(set_rise - lvl_c) / step_rise
 let settle_pct = max(settle_fall_pct, settle_rise_pct)
 echo "settle_error_pct = $&settle_pct"
+meas tran set1_fall find vod at=66.5u
+meas tran set1_rise find vod at=71.5u
+let settle_1us_pct = 100 * max(abs(set1_fall - lvl_b) / step_fall, abs(set1_rise - lvl_c) / step_rise)
+echo "settle_1us_pct = $&settle_1us_pct"
+
+* input common mode after the edge at 70 us, against its end
+meas tran vic_end find vic at=74.98u
+meas tran vic_05 find vic at=70.5u
+meas tran vic_10 find vic at=71u
+meas tran vic_25 find vic at=72.5u
+meas tran vic_pk max vic from=70u to=70.5u
+let icm_05_mv = 1e3 * (vic_05 - vic_end)
+let icm_10_mv = 1e3 * (vic_10 - vic_end)
+let icm_25_mv = 1e3 * (vic_25 - vic_end)
+let icm_pk_mv = 1e3 * (vic_pk - vic_end)
+echo "icm_peak_mv = $&icm_pk_mv"
+echo "icm_05us_mv = $&icm_05_mv"
+echo "icm_1us_mv = $&icm_10_mv"
+echo "icm_25us_mv = $&icm_25_mv"
 
 * common modes and supply
 meas tran out_cm_v avg voc from=60u to=70u

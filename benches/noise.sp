@@ -37,10 +37,28 @@ Xvcm     vref vcm 0                                                    kaptrim_v
 * Amplifier, demodulator and loads
 * ----------------------------------------------------------------------------
 
-Xamp     membrane dummy aoutp aoutn p1 p2 amp_reset vcm vdd 0          kaptrim_chargeamp
+Xamp     membrane dummy aoutp aoutn cmfb vbn amp_reset vcm vdd 0       kaptrim_chargeamp_core
+Xcmfb    aoutp aoutn vcm vbn cmfb p1 p2 vdd 0                          kaptrim_cmfb
 Xdemod   aoutp aoutn outp outn p1 p2 vdd 0                             kaptrim_demod
 Cload_p  outp 0 1p
 Cload_n  outn 0 1p
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+* The switched-capacitor CMFB and the pseudo-resistors leave no DC path, so
+* noiseless bench elements set the operating point. Each is slower than 1 kHz
+* and leaves the odd harmonics of 100 kHz untouched. The 1 GOhm resistors
+* outweigh the default gmin of the junctions, which must stay at 1 pS: with a
+* lower gmin the operating point failed at ss_cold and fell back to a
+* transient one that was not the circuit's.
+Rdc_p    membrane aoutn  1e9  noisy=0
+Rdc_n    dummy    aoutp  1e9  noisy=0
+Ecm      cm_servo 0  value = {v(vbn) + 10*((v(aoutp) + v(aoutn))/2 - v(vcm))}
+Rcm      cm_servo cmfb  1e10  noisy=0
+.nodeset v(membrane)=0.8 v(dummy)=0.8 v(aoutp)=0.8 v(aoutn)=0.8 v(vcm)=0.8
++        v(xamp.xicm.hold)=0.8 v(xamp.xicm.servo)=0.8
 
 * The 100 points fall exactly on the odd harmonics 0.1, 0.3 ... 19.9 MHz.
 .control

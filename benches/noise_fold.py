@@ -56,9 +56,19 @@ def resolution(spectrum, charge_gain, vref):
     return 2 * math.sqrt(folded_density(spectrum) * BANDWIDTH) / (vref * charge_gain)
 
 
+def check_operating_point(path):
+    """The deck's log must not show ngspice's fallback to a transient operating point."""
+    if not os.path.exists(path):
+        raise FigureError(f"{path}: no simulation log")
+    with open(path, errors="replace") as handle:
+        if "Transient op started" in handle.read():
+            raise FigureError("the operating point did not converge and ngspice fell back to a transient one")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        check_operating_point(os.path.join(folder, "run.log"))
         if "SIGNOFF_VREF" not in os.environ:
             raise FigureError("SIGNOFF_VREF is not set")
         vref = float(os.environ["SIGNOFF_VREF"])

@@ -62,7 +62,18 @@ def test_script_fails_without_its_files(tmp_path):
     assert run.returncode != 0 and "resolution_af" not in run.stdout
 
 
+def test_fallback_operating_point_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(nf.FigureError):
+        nf.check_operating_point(str(tmp_path / "run.log"))
+    with pytest.raises(nf.FigureError):
+        nf.check_operating_point(str(tmp_path / "missing.log"))
+    (tmp_path / "clean.log").write_text("Note: True gmin stepping completed\n")
+    nf.check_operating_point(str(tmp_path / "clean.log"))
+
+
 def test_script_prints_the_figure(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 100\n")
     (tmp_path / "noise.dat").write_text("".join(f"{k * 1e5:.6e} {4e-9:.6e}\n" for k in HARMONICS))
     (tmp_path / "noise_gain.dat").write_text("1e5 4.5e12\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VREF="1.2")

@@ -142,13 +142,13 @@ C {devices/lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {xschem/kaptrim_pseudores.sym} 1400 1400 0 0 {name=X1}
 C {devices/lab_pin.sym} 1320 1400 0 0 {name=l93 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1480 1400 0 1 {name=l94 sig_type=std_logic lab=SERVO}
-T {ties the servo gate to HOLD below 1 Hz, so HOLD rests near VCM and never drifts to a rail} 1490 1380 0 0 0.2 0.2 {}
+T {ties the servo gate to HOLD at low frequency, so HOLD rests near VCM} 1490 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M25 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 sig_type=std_logic lab=SERVO}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l97 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l98 sig_type=std_logic lab=HOLD}
-T {recentres HOLD during reset; body on HOLD so that no junction leaks SERVO to a rail} 90 1580 0 0 0.2 0.2 {}
+T {recentres HOLD during reset, body on HOLD so that no junction leaks SERVO to a rail} 90 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=M26 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l99 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l100 sig_type=std_logic lab=RESET}

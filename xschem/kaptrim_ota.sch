@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1420 1430 0 1 {name=l93 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l94 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1420 1370 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 1400 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {12 bias units, 120 uA; long and wide for a low gds at 0.15 V Vdsat} 1490 1380 0 0 0.2 0.2 {}
+T {12 bias units, 120 uA, long and wide for a low gds} 1490 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M23 W=720 L=4 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l97 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=VBP}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1420 1770 0 1 {name=l117 sig_type=std_logic lab=SINKN}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l118 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 1420 1830 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1800 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {four VBN units, short to keep the gate load on the CMFB small} 1490 1780 0 0 0.2 0.2 {}
+T {two VBN replica fingers, short to keep the CMFB gate load small} 1490 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M29 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l121 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=CMFB}
