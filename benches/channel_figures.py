@@ -125,12 +125,15 @@ def figures(data):
     vdd = float(np.median(column(data, "v(vdd)")[time > time[-1] / 2]))
     result = {}
 
-    # Cf at the corner
-    ramp = np.gradient(column(data, "v(cf_drive)"), time)
-    window = ramp > 0.5 * ramp.max()
-    if window.sum() < 5:
+    # Cf at the corner, as the charge that the ramp moves over its swing
+    drive = column(data, "v(cf_drive)")
+    ramp = np.gradient(drive, time)
+    moving = np.nonzero(ramp > 0.01 * ramp.max())[0]
+    if len(moving) < 5:
         raise FigureError("no Cf ramp")
-    cf = float(np.mean(np.abs(column(data, "i(vcf)")[window])) / np.mean(ramp[window]))
+    span = slice(max(moving[0] - 1, 0), moving[-1] + 2)
+    swing = drive[span][-1] - drive[span][0]
+    cf = abs(integral(time[span], column(data, "i(vcf)")[span])) / swing
     result["cf_ff"] = cf / UNIT
 
     # trim outcome

@@ -113,11 +113,12 @@ Cln    outn   0    1.8p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) i(Vdd) i(Vcfq) v(vdd) v(xamp.xicm.hold) v(vrefa)
+save v(vcm) v(outp) v(outn) v(inp) v(inn) i(Vdd) i(Vcfq) v(vdd) v(xamp.xcore.xicm.hold) v(vrefa)
 tran 2n 76u 0 5n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2
 let vic = (v(inp) + v(inn))/2
+wrdata chargeamp.dat vod voc vic v(xamp.xcore.xicm.hold) v(vcm) v(inp) v(inn)
 
 * settled levels at the ends of the half periods around the edges at 65 and 70 us
 meas tran lvl_a find vod at=64.98u
@@ -167,7 +168,7 @@ echo "icm_25us_mv = $&icm_25_mv"
 * common modes and supply
 meas tran out_cm_v avg voc from=60u to=70u
 meas tran in_cm_pp_v pp vic from=60u to=70u
-meas tran hold_v avg v(xamp.xicm.hold) from=60u to=70u
+meas tran hold_v avg v(xamp.xcore.xicm.hold) from=60u to=70u
 let pdd = -i(Vdd) * v(vdd)
 meas tran idd_a avg i(Vdd) from=60u to=70u
 meas tran pdd_w avg pdd from=60u to=70u
