@@ -15,14 +15,76 @@ Vp1    p1    0 {vdd}
 Vp2    p2    0 0
 Vrst   rst   0 0
 
-* sensor, DAC and dummy
+* sensor and DAC units on INP, the dummy on INN, so that the MIM corner
+* leaves the inputs as unequal as in the channel
 Cs1    inp   plate 5p
 Cs2    inp   0     5p
-Xdac   inp   0     sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
-Cd1    inn   0     5p
-Cd2    inn   0     5p
-Xrep   inn   0     sky130_fd_pr__cap_mim_m3_1 W=35.35 L=35.35 MF=1 m=1
-Xdum   inn   0     sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
+Xu1    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu2    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu3    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu4    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu5    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu6    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu7    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu8    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu9    inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu10   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu11   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu12   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu13   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu14   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu15   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu16   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu17   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu18   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu19   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu20   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu21   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu22   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu23   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu24   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu25   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu26   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu27   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu28   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu29   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu30   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu31   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu32   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu33   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu34   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu35   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu36   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu37   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu38   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu39   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu40   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu41   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu42   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu43   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu44   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu45   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu46   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu47   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu48   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu49   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu50   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu51   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu52   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu53   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu54   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu55   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu56   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu57   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu58   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu59   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu60   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu61   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu62   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xu63   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
+Xdummy inn   0     kaptrim_dummy
+Cwmem  inp   0     60f
+Cwdum  inn   0     60f
 Clp    outp  0 1.8p
 Cln    outn  0 1.8p
 

@@ -63,43 +63,43 @@ C {devices/lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M9 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l33 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l34 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l34 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l35 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {reference units} 1490 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M10 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 600 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l41 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l42 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l42 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l43 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M12 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l45 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l46 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l46 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l47 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M13 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l49 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l51 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=M14 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l53 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} 680 800 0 0 {name=l54 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l54 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l55 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M15 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M16 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=REFERENCE}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l63 sig_type=std_logic lab=TAILI}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M17 W=30 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -128,13 +128,13 @@ C {devices/lab_pin.sym} 1420 1230 0 1 {name=l81 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l82 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l83 sig_type=std_logic lab=HOLDTOP}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=M23 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=M23 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l85 sig_type=std_logic lab=MIRRORTOP}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {wide-swing mirror, gate on the cascode drain} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M24 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {wide-swing mirror, wide enough to stay saturated under the VBPC cascodes} 90 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M24 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1430 0 1 {name=l89 sig_type=std_logic lab=HOLDTOP}
 C {devices/lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 720 1370 0 1 {name=l91 sig_type=std_logic lab=VDD}
@@ -163,28 +163,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C1 W=31.5 L=31.5 MF=1 model=c
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l107 sig_type=std_logic lab=SERVO}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {2 pF, servo below 3 kHz at ff_hot} 90 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1800 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1770 0 1 {name=l109 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 700 1830 0 1 {name=l110 sig_type=std_logic lab=HOLD}
-T {Cinj, 4 x 250 fF a side from the one HOLD node} 790 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1800 0 0 {name=C3 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1770 0 1 {name=l111 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 1400 1830 0 1 {name=l112 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C4 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l113 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l114 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C5 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1970 0 1 {name=l115 sig_type=std_logic lab=INJP}
-C {devices/lab_pin.sym} 700 2030 0 1 {name=l116 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2000 0 0 {name=C6 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1970 0 1 {name=l117 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 1400 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C7 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l119 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l120 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2200 0 0 {name=C8 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 2170 0 1 {name=l121 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 700 2230 0 1 {name=l122 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2200 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2170 0 1 {name=l123 sig_type=std_logic lab=INJN}
-C {devices/lab_pin.sym} 1400 2230 0 1 {name=l124 sig_type=std_logic lab=HOLD}
+C {xschem/kaptrim_pseudores.sym} 700 1800 0 0 {name=X2}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l109 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 780 1800 0 1 {name=l110 sig_type=std_logic lab=QUIET}
+T {filters VCM for the reference gates, because its clock kicks would reach the inputs as common mode} 790 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1800 0 0 {name=C10 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1770 0 1 {name=l111 sig_type=std_logic lab=QUIET}
+C {devices/lab_pin.sym} 1400 1830 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {2 pF} 1490 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M28 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l113 sig_type=std_logic lab=QUIET}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l114 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l115 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l116 sig_type=std_logic lab=QUIET}
+T {charges QUIET during reset} 90 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1970 0 1 {name=l117 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 700 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
+T {Cinj, 4 x 250 fF a side from the one HOLD node} 790 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2000 0 0 {name=C3 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1970 0 1 {name=l119 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 1400 2030 0 1 {name=l120 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C4 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l121 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=l122 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2200 0 0 {name=C5 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2170 0 1 {name=l123 sig_type=std_logic lab=INJP}
+C {devices/lab_pin.sym} 700 2230 0 1 {name=l124 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2200 0 0 {name=C6 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2170 0 1 {name=l125 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 1400 2230 0 1 {name=l126 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C7 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l127 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l128 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2400 0 0 {name=C8 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=l129 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=l130 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2400 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2370 0 1 {name=l131 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 1400 2430 0 1 {name=l132 sig_type=std_logic lab=HOLD}

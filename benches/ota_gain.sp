@@ -1,0 +1,38 @@
+kaptrim OTA DC gain over the output swing
+* ----------------------------------------------------------------------------
+* ota_gain.sp  open-loop DC gain of kaptrim_ota, +-0.35 V a side
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vref=1.2
+
+* ----------------------------------------------------------------------------
+* OTA with its bias, output CM held by a bench servo
+* ----------------------------------------------------------------------------
+
+Vdd      vdd 0  {vdd}
+Xbias    vbp vbpc vbnc vbni vbn vbt vdd 0                    kaptrim_bias
+Xota     inp inn outp outn cmfb vbp vbpc vbnc vbni vbt vdd 0 kaptrim_ota
+Ecm      cmfb 0  value = {v(vbn) + 20*((v(outp) + v(outn))/2 - 2*vref/3)}
+Cload_p  outp 0  1.8p
+Cload_n  outn 0  1.8p
+
+* differential input about the 0.8 V common mode
+Vid      vid 0  0
+Einp     inp 0  value = {2*vref/3 + v(vid)/2}
+Einn     inn 0  value = {2*vref/3 - v(vid)/2}
+
+* ----------------------------------------------------------------------------
+* Gain at the centre and at +-0.35 V a side
+* ----------------------------------------------------------------------------
+
+.control
+dc Vid -4m 4m 2u
+let vod = v(outp) - v(outn)
+let gain_db = db(deriv(vod) / deriv(v(vid)))
+meas dc gain_centre_db  find gain_db when vod=0
+meas dc gain_high_db    find gain_db when vod=0.7
+meas dc gain_low_db     find gain_db when vod=-0.7
+let ota_gain_min_db = min(gain_centre_db, min(gain_high_db, gain_low_db))
+echo "ota_gain_min_db = $&ota_gain_min_db"
+.endc
+.end
