@@ -191,3 +191,19 @@ C {devices/lab_pin.sym} 1420 2030 0 1 {name=l129 sig_type=std_logic lab=DECIDE_D
 C {devices/lab_pin.sym} 1380 2000 0 0 {name=l130 sig_type=std_logic lab=DECIDE_Q}
 C {devices/lab_pin.sym} 1420 1970 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 2000 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=2f m=1}
+C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=DIFFP}
+C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+T {wire load, estimated} -910 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 600 0 0 {name=Cw2 value=2f m=1}
+C {devices/lab_pin.sym} -1000 570 0 1 {name=lw3 sig_type=std_logic lab=DIFFN}
+C {devices/lab_pin.sym} -1000 630 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+T {wire load, estimated} -910 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 900 0 0 {name=Cw3 value=2f m=1}
+C {devices/lab_pin.sym} -1000 870 0 1 {name=lw5 sig_type=std_logic lab=LATCHP}
+C {devices/lab_pin.sym} -1000 930 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+T {wire load, estimated} -910 880 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 1200 0 0 {name=Cw4 value=2f m=1}
+C {devices/lab_pin.sym} -1000 1170 0 1 {name=lw7 sig_type=std_logic lab=LATCHN}
+C {devices/lab_pin.sym} -1000 1230 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+T {wire load, estimated} -910 1180 0 0 0.2 0.2 {}

@@ -39,3 +39,4 @@ C {devices/lab_pin.sym} 0 430 0 1 {name=l14 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C8 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 370 0 1 {name=l15 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 700 430 0 1 {name=l16 sig_type=std_logic lab=OUTP}
+
