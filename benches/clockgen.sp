@@ -1,4 +1,4 @@
-clockgen event order
+kaptrim clock generator event order
 * ----------------------------------------------------------------------
 * clockgen.sp  event order of the clock generator under load
 * ----------------------------------------------------------------------

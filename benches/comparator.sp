@@ -1,4 +1,4 @@
-comparator bench
+kaptrim comparator decisions and delay
 * ----------------------------------------------------------------------
 * comparator.sp  decisions, speed and kickback of the comparator
 * ----------------------------------------------------------------------

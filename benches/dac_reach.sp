@@ -1,4 +1,4 @@
-dac reach bench
+kaptrim DAC reach at code 63
 * ----------------------------------------------------------------------
 * dac_reach.sp  charge of the full-code DAC at a drive edge
 * ----------------------------------------------------------------------

@@ -1,4 +1,4 @@
-drive bench
+kaptrim plate drivers into the sensor arms
 * ----------------------------------------------------------------------
 * drive.sp  plate driver settling and output resistance
 * ----------------------------------------------------------------------

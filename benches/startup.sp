@@ -1,4 +1,4 @@
-* startup.sp  bias start-up after a 1 ms supply ramp
+kaptrim bias start-up after a 1 ms supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp  bias start-up after a 1 ms supply ramp
 * ----------------------------------------------------------------------------

@@ -1,4 +1,7 @@
+kaptrim switch on-resistance over 0.3 to 1.3 V
+* ----------------------------------------------------------------------------
 * switch.sp  on-resistance of kaptrim_switch over the switched range
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8
 
@@ -12,7 +15,6 @@ Vd   a   b 5m
 Xsw  a b en vdd 0 kaptrim_switch
 
 .control
-set num_threads=1
 dc Vx 0.3 1.3 0.01
 let ron = 5m / abs(i(Vd))
 let ron_kohm = ron / 1k

@@ -1,4 +1,4 @@
-trim_cosim  kaptrim_trim in d_cosim with ideal clocks and decisions
+kaptrim trim logic in d_cosim
 * ----------------------------------------------------------------------------
 * trim_cosim.sp  trim logic co-simulated at a +0.9 pF baseline
 * ----------------------------------------------------------------------------
