@@ -118,7 +118,6 @@ tran 2n 76u 0 5n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2
 let vic = (v(inp) + v(inn))/2
-wrdata chargeamp.dat vod voc vic v(xamp.xcore.xicm.hold) v(vcm) v(inp) v(inn)
 
 * settled levels at the ends of the half periods around the edges at 65 and 70 us
 meas tran lvl_a find vod at=64.98u

@@ -144,3 +144,15 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l85 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l87 sig_type=std_logic lab=VDD}
 T {weak diode, leaves about 0.3 V on the sources} 90 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=20f m=1}
+C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+T {wire load, estimated, bias line to the OTA} -910 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 600 0 0 {name=Cw2 value=20f m=1}
+C {devices/lab_pin.sym} -1000 570 0 1 {name=lw3 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} -1000 630 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+T {wire load, estimated, bias line to the OTA} -910 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 900 0 0 {name=Cw3 value=10f m=1}
+C {devices/lab_pin.sym} -1000 870 0 1 {name=lw5 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -1000 930 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+T {wire load, estimated, reference to the CMFB} -910 880 0 0 0.2 0.2 {}
