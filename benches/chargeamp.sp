@@ -1,4 +1,4 @@
-* chargeamp.sp  transient function of the charge amplifier
+kaptrim charge amplifier step, gain and settling
 * ----------------------------------------------------------------------------
 * chargeamp.sp  transient function of the charge amplifier
 * ----------------------------------------------------------------------------

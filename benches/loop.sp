@@ -1,4 +1,4 @@
-* loop.sp  phase margins of the charge amplifier loops
+kaptrim amplifier loop gains and phase margins
 * ----------------------------------------------------------------------------
 * loop.sp  phase margins of the charge amplifier loops
 * ----------------------------------------------------------------------------

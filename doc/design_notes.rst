@@ -51,3 +51,115 @@ which the zero-delay RTL meets. With cell delays the outputs become known
 one or two cells later, because the clear passes through the ``run``
 register. A reset test on the routed netlist must check a few ns after
 RST_N falls.
+
+5 Comparator held the previous decision
+=======================================
+
+The first comparator fed the StrongARM outputs straight into a NOR SR latch.
+The latch's stored state loaded the two outputs unequally and gave more than
+5 mV of hysteresis. NAND gates now sit between the StrongARM and the SR
+latch and hide the stored state from it.
+
+6 Comparator lost its decision at the falling clock edge
+=========================================================
+
+At ff_hot the losing node glitched high through the cross-coupled PMOS when
+the reset began, and the SR latch flipped. The SR inputs are now gated by
+CLK, the local CLKB rises more slowly, and the resets of the DIFF nodes are
+stronger.
+
+7 False latch flips in the solver
+=================================
+
+With a 2 ns maximum step the solver moved a settled latch into its other
+state in one step at ff_hot while the strobe was still high. The comparator
+bench runs with a 0.5 ns maximum step. The channel bench uses the solver's
+own step control, and its trim codes at every corner match the expected
+search, so no flip was seen there.
+
+8 Clock generator leakage
+=========================
+
+The lvt PMOS at L = 0.35 um leaks 0.40 uA/um at ff_hot, against 65 nA/um at
+L = 0.5 um, and the clock generator drew 10 uA at rest. Every PMOS of the
+clock generator and the DAC's static gates now has L = 0.5 um, which cut the
+idle current to 1.75 uA.
+
+9 Plate edges apart
+===================
+
+The VREF-side PMOS of the first plate driver was much weaker than its NMOS,
+and the two plates switched 0.6 ns apart, which dumps a transient charge of
+VREF·5 pF into the membrane. The PMOS is now 90 um and the NMOS 12 um, and
+the edges lie within 0.12 ns.
+
+10 Comparator offset
+====================
+
+The first sizing gave 7.5 mV of offset sigma. A 16/0.5 input pair and larger
+latch devices brought it to 3.7 mV over 16 fixed-seed samples at tt.
+
+11 Low OTA gain
+===============
+
+The first folded cascode gave 58 dB. The short input pair and the top PMOS
+near triode loaded the fold node and left about 0.35 MOhm on the PMOS side.
+Cascodes on the input pair and a 720/4 top device raised the gain to about
+80 dB at the centre. The gain at +-0.35 V a side is still under 80 dB at
+the ss corners (row ota_dc_gain).
+
+12 Output CMFB slow and off target
+==================================
+
+A large sink gate load on the CMFB node cut the coupling of the sense
+capacitors to about 0.2, and the diode replica ran at another drain voltage
+than the sinks, which put the output CM 48 mV high. Short sinks, Cs = 2 Cc
+and a cascoded replica fixed both.
+
+13 Input CM hold ran into a rail
+================================
+
+With a small servo share, the hold amplifier absorbed only about 8 mV of
+input CM offset before its output saturated. The servo device is now as wide
+as the sense devices, and the servo is reset while AMP_RESET is high. A
+kaptrim_switch first used as that reset put the default 1 pS gmin of its
+junctions against the 7 TOhm pseudo-resistor and pulled the servo off. A
+single PMOS with its body on HOLD replaced it.
+
+14 Hold mirror in triode
+========================
+
+The PMOS mirror of the hold (8/2 at 10 uA) had 0.18 V left under its
+cascodes against a Vdsat of 0.27 V, so the HOLD node's output resistance
+was only about 2 MOhm. At 32/2 the loop gain at 1 kHz rose from 22 to 39 at
+ss_cold.
+
+15 Settling tail at the ss corners
+==================================
+
+The channel's settling error 2.5 us after an edge was 0.27 to 0.29 % at
+ss_cold and ss_hot. The switched capacitors of the output CMFB kick VCM at
+every edge, and the hold's reference transistors sat on VCM. The split sense
+side makes the input CM follow VCM at about twice its step, and at cap_high
+the dummy is larger than the fixed sensor, so the CM step became a
+differential error that decayed with VCM's own recovery. The reference gates
+now sit on a node fed from VCM through a pseudo-resistor with 2 pF to VSS,
+precharged to VCM while AMP_RESET is high. The error fell to under 0.001 %
+at both ss corners.
+
+16 VCM noise at ss_hot
+======================
+
+The first resolution estimate at ss_hot was 12.1 aF. The divider resistors
+of kaptrim_vcm gave 42 % of the output noise power, again as common mode
+turned differential by the dummy's corner. A 500 kOhm filter with 10 pF on
+VCM, and later the filtered reference of the hold, brought it to 9.6 aF.
+
+17 Noise operating point at ss_cold
+===================================
+
+The noise bench first lowered gmin to 1e-15. At ss_cold the operating point
+then failed, ngspice fell back to a transient operating point, and .noise
+ran on a state with both outputs near the rails and read 41 aF. The bench
+keeps the default gmin, and its script fails a run whose log shows the
+fallback.

@@ -40,9 +40,10 @@ covered, with the reason.
      - high
      - nfet_01v8_lvt input pair, pfet_01v8_lvt wherever a PMOS must conduct
        at 1.7 V.
-     - Gain and function rows at ss_cold on the channel bench. The DC gain
-       over the output swing at ss_cold and sf_cold is not yet a bench of
-       its own.
+     - Gain and function rows at ss_cold on the channel bench. The OTA gain
+       bench (row ota_dc_gain) gives the DC gain at the centre and at
+       +-0.35 V a side at every corner, and was run once at sf_cold outside
+       CI (section 3).
    * - DR3
      - Standard-threshold transmission gates near 0.8 V sat in a dead band at
        ss_cold.
@@ -66,7 +67,7 @@ covered, with the reason.
      - Settling taken on the edges after the +80 fF and -80 fF steps against
        the end of the same half period, reltol 1e-4.
      - Channel bench (settle_error_pct). The run at reltol 1e-5 is recorded
-       in the README's results.
+       in section 3.
    * - DR6
      - The budgets left out the input pair's gate capacitance and took the
        flicker corner at DC.
@@ -89,7 +90,8 @@ covered, with the reason.
      - The 40 fF unit stays, OUT_OF_RANGE flags a baseline beyond reach, and
        the range at cap_low is stated as unmet.
      - Row dac_reach at tt. The trim testbench checks OUT_OF_RANGE at
-       +-2.6 pF. The ff_hot run at 2.4 pF has not been made yet.
+       +-2.6 pF. The channel run at ff_hot with 2.4 pF is recorded in
+       section 3.
 
 2 Cases from a second reading
 =============================
@@ -109,8 +111,12 @@ were not simulated when they were raised.
      - A stored code released with pressure applied (+160 fF at ss_cold)
        steps the output by 0.48 V a side at the first edge, so the centre
        sits 0.24 V off and the OTA leaves its high-gain range for seconds.
-     - Still open. A fast-recovery mode of the pseudo-resistors is not built.
-     - Listed on the pending list. No channel run releases at +-160 fF yet.
+     - Still open and listed. The output leaves the +-0.35 V range as
+       predicted, and the reading after the release is compressed by about
+       5 % at ff_hot. A fast-recovery mode of the pseudo-resistors is not
+       built.
+     - Release bench (row release_under_pressure) releases a stored code
+       with +160 fF and -160 fF applied at every corner.
    * - R2.2
      - The offset bench holds only mismatch samples, while the main offset
        source is layout coupling into the two inputs.
