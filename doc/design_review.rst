@@ -122,3 +122,97 @@ were not simulated when they were raised.
        source is layout coupling into the two inputs.
      - Not built yet. There is no drawn core.
      - Listed on the pending list with the core layout.
+
+3 Runs outside CI
+=================
+
+The runs below were made once with ``signoff sim`` on the schematics and are
+not part of CI. Each names the commit whose circuits it ran.
+
+Settling at a tighter tolerance (DR5)
+-------------------------------------
+
+The channel bench was run at tt with a +1.8 pF baseline at reltol 1e-4 and
+at reltol 1e-5 (commit ab7188b). The settling figure moved from 0.00033 % to
+0.00013 %, both far below the 0.1 % limit, and the gain error from -0.56 %
+to -0.59 %. The trim code was 44 in both runs.
+
+Baseline beyond the DAC's reach (DR8)
+-------------------------------------
+
+At ff_hot with a +2.4 pF baseline (commit ab7188b), where 63 units reach
+2.16 pF, the search ended at code 63 with OUT_OF_RANGE set, and the channel
+read a residual of 198 fF.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run at four crossings that the
+specification's ranges allow (commit ab7188b). sf_cold is sf at 1.7 V and
+-20 C, ff_lowv_hot is ff at 1.7 V and 85 C, ss_passlow is ss at 1.7 V and
+-20 C with low resistors and capacitors, and ff_passhigh is ff at 1.9 V and
+85 C with high resistors and capacitors. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_cold
+     - ff_lowv_hot
+     - ss_passlow
+     - ff_passhigh
+   * - switch on-resistance, kOhm
+     - 1.67
+     - 1.02
+     - 2.18
+     - 0.82
+   * - TRIM_CLK edge to drive edge, ns
+     - 32.9
+     - 37.0
+     - 28.0
+     - 46.5
+   * - comparator decision, ns
+     - 9.15
+     - 0.82
+     - 5.20
+     - 0.63
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+   * - plate settling, ns
+     - 4.64
+     - 3.77
+     - 4.48
+     - 3.75
+   * - bias start-up ratio
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - least phase margin, deg
+     - 86.8
+     - 87.1
+     - 87.2
+     - 87.0
+   * - resolution, aF
+     - 6.41
+     - 7.77
+     - 6.04
+     - 9.18
+   * - OTA gain over the swing, dB
+     - 76.7
+     - 65.4
+     - 77.4
+     - 79.0
+   * - channel function error at +0.9 pF, %
+     - -0.79 (code 22)
+     - -0.80 (code 22)
+     - -1.45 (code 26)
+     - -0.53 (code 19)
+
+Every block works at the crossings. The comparator's decision at sf_cold,
+9.15 ns, is close to its 10 ns bound. The OTA's gain over the swing falls to
+65 dB at ff with 1.7 V, which is listed with the row ota_dc_gain; the
+channel's gain error there is given in the table.
