@@ -77,6 +77,14 @@ planned for one run. Runs made outside CI (the corner crossings, reltol 1e-5
 and a baseline beyond the DAC's reach) are recorded in the kaptrim plan
 review record, section 3.
 
+The plot below shows that run at tt: the search sets the sign and then
+bits 5 to 0, the demodulated output steps to +0.24 V and -0.24 V around the
+residual, and the amplifier's square wave settles well inside each half
+period. The two phases of the demodulated output differ by twice the
+output centre's offset, which the mean of the two phases removes.
+
+![Channel at tt](doc/plots/channel_tt.png)
+
 A figure that misses its limit, and every part not built yet, stands on
 the pending list (`signoff/pending`) with its reason. The real-number model,
 the drawn core and the datasheet are among them.
