@@ -88,9 +88,10 @@ Cwdum  inn   0     60f
 Clp    outp  0 1.8p
 Cln    outn  0 1.8p
 
-* charge amplifier, opened at the OTA outputs and at the hold's sense gates
+* charge amplifier, opened at the OTA outputs, at the hold's sense gates and
+* at one booster of each kind
 Xbias  vbp vbpc vbnc vbni vbn vbt vdd 0                  kaptrim_bias
-Xota   inp inn outpa outna cmfb vbp vbpc vbnc vbni vbt vdd 0 kaptrim_ota
+Xota   inp inn outpa outna cmfb vbp vbpc vbnc vbni vbt gpn cgpn gnn cgnn vdd 0 kaptrim_ota
 Xcf    inp outn inn outp                                 kaptrim_feedback_caps
 Xrp    inp outn                                          kaptrim_pseudores
 Xrn    inn outp                                          kaptrim_pseudores
@@ -108,6 +109,10 @@ Vsp    inp   senp dc 0 ac 0
 Vsn    inn   senn dc 0 ac 0
 Isp    0 senp dc 0 ac 0
 Isn    0 senn dc 0 ac 0
+Vgp    gpn   cgpn dc 0 ac 0
+Vgn    gnn   cgnn dc 0 ac 0
+Igp    0 cgpn dc 0 ac 0
+Ign    0 cgnn dc 0 ac 0
 
 * DC operating point only: the switched-capacitor CMFB and the pseudo-resistors leave
 * these nodes without a DC path, so weak bench elements set them and fall out above 1 Hz
@@ -160,6 +165,22 @@ alter @Vsn[acmag] = 0
 alter @Isp[acmag] = 1
 alter @Isn[acmag] = 1
 ac dec 20 100 1g
+alter @Isp[acmag] = 0
+alter @Isn[acmag] = 0
+
+* cascode boosters, PMOS and NMOS side
+alter @Vgp[acmag] = 1
+ac dec 20 100 1g
+alter @Vgp[acmag] = 0
+alter @Igp[acmag] = 1
+ac dec 20 100 1g
+alter @Igp[acmag] = 0
+alter @Vgn[acmag] = 1
+ac dec 20 100 1g
+alter @Vgn[acmag] = 0
+alter @Ign[acmag] = 1
+ac dec 20 100 1g
+alter @Ign[acmag] = 0
 
 * Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2)
 let tv1 = -(ac1.v(outpa) - ac1.v(outna)) / (ac1.v(outp) - ac1.v(outn))
@@ -174,6 +195,12 @@ let tv3 = -(ac5.v(inp) + ac5.v(inn)) / (ac5.v(senp) + ac5.v(senn))
 let id3 = ac6.i(Vsp) + ac6.i(Vsn)
 let ti3 = -id3 / (id3 + 2)
 let ticm = (tv3*ti3 - 1) / (tv3 + ti3 + 2)
+let tv4 = -ac7.v(gpn) / ac7.v(cgpn)
+let ti4 = -ac8.i(Vgp) / (ac8.i(Vgp) + 1)
+let tbp = (tv4*ti4 - 1) / (tv4 + ti4 + 2)
+let tv5 = -ac9.v(gnn) / ac9.v(cgnn)
+let ti5 = -ac10.i(Vgn) / (ac10.i(Vgn) + 1)
+let tbn = (tv5*ti5 - 1) / (tv5 + ti5 + 2)
 
 let mag_diff = mag(tdiff)
 let mag_ocm = mag(tocm)
@@ -181,6 +208,10 @@ let mag_icm = mag(ticm)
 let ph_diff = 180 + 180/pi*cph(tdiff)
 let ph_ocm = 180 + 180/pi*cph(tocm)
 let ph_icm = 180 + 180/pi*cph(ticm)
+let mag_bp = mag(tbp)
+let mag_bn = mag(tbn)
+let ph_bp = 180 + 180/pi*cph(tbp)
+let ph_bn = 180 + 180/pi*cph(tbn)
 let lf_icm = mag_icm[20]
 let icm_10k = mag_icm[40]
 let lf_diff = db(mag_diff[20])
@@ -191,7 +222,11 @@ meas ac ugf_icm_hz when mag_icm=1 fall=last
 meas ac pm_diff_deg find ph_diff at=ugf_diff_hz
 meas ac pm_ocm_deg find ph_ocm at=ugf_ocm_hz
 meas ac pm_icm_deg find ph_icm at=ugf_icm_hz
-let pm = min(min(pm_diff_deg, pm_ocm_deg), pm_icm_deg)
+meas ac ugf_boost_p_hz when mag_bp=1 fall=last
+meas ac ugf_boost_n_hz when mag_bn=1 fall=last
+meas ac pm_boost_p_deg find ph_bp at=ugf_boost_p_hz
+meas ac pm_boost_n_deg find ph_bn at=ugf_boost_n_hz
+let pm = min(min(min(pm_diff_deg, pm_ocm_deg), pm_icm_deg), min(pm_boost_p_deg, pm_boost_n_deg))
 echo "pm_deg = $&pm"
 echo "icm_loop_gain_1k = $&lf_icm"
 echo "icm_loop_gain_10k = $&icm_10k"

@@ -11,13 +11,16 @@ kaptrim OTA DC gain over the output swing
 
 Vdd      vdd 0  {vdd}
 Xbias    vbp vbpc vbnc vbni vbn vbt vdd 0                    kaptrim_bias
-Xota     inp inn outp outn cmfb vbp vbpc vbnc vbni vbt vdd 0 kaptrim_ota
+Xota     inp inn outp outn cmfb vbp vbpc vbnc vbni vbt gpn gpn gnn gnn vdd 0 kaptrim_ota
 Ecm      cmfb 0  value = {v(vbn) + 20*((v(outp) + v(outn))/2 - 2*vref/3)}
 Cload_p  outp 0  1.8p
 Cload_n  outn 0  1.8p
 
-* differential input about the 0.8 V common mode
-Vid      vid 0  0
+* differential input about the 0.8 V common mode, set by a servo that holds
+* the output at the swept target; with over 100 dB of gain an open sweep of
+* the input leaves only a few points in the linear range
+Vtarget  target 0  0
+Eservo   vid 0  value = {1e3*(v(target) - v(outp) + v(outn))}
 Einp     inp 0  value = {2*vref/3 + v(vid)/2}
 Einn     inn 0  value = {2*vref/3 - v(vid)/2}
 
@@ -26,7 +29,7 @@ Einn     inn 0  value = {2*vref/3 - v(vid)/2}
 * ----------------------------------------------------------------------------
 
 .control
-dc Vid -4m 4m 2u
+dc Vtarget -0.72 0.72 0.01
 let vod = v(outp) - v(outn)
 let gain_db = db(deriv(vod) / deriv(v(vid)))
 meas dc gain_centre_db  find gain_db when vod=0

@@ -163,3 +163,36 @@ then failed, ngspice fell back to a transient operating point, and .noise
 ran on a state with both outputs near the rails and read 41 aF. The bench
 keeps the default gmin, and its script fails a run whose log shows the
 fallback.
+
+18 OTA gain at the swing edge
+=============================
+
+At ss_hot, 1.7 V and an output at 1.15 V, the PMOS output cascode had
+0.17 V across it against a Vdsat of 0.14 V, and its gds rose fifteenfold,
+so the gain over +-0.35 V a side fell to 70 dB. Shifting the cascode bias
+lines gained at most 3 dB. Each output cascode now has a gain-boosting
+amplifier, which raised the least gain over the swing above 100 dB at every
+corner for about 20 uA. The boosters' input pairs sit behind source
+followers, because at 1.7 V an lvt pair's source would otherwise sit above
+the cascode gate that it drives.
+
+19 Booster stability and noise
+==============================
+
+The first NMOS-side booster had 52.6 degrees of phase margin at 25 MHz, set
+by its mirror pole. A 100 fF MIM on each booster output brought it to 65
+degrees at ff_hot. Noise at the fold nodes reaches the input through the
+fold-node capacitance, and a smaller booster current made the resolution
+worse, so the PMOS-side boosters run 4 uA with wide followers over long
+sinks. The OTA brings one booster of each kind out through a pair of ports
+(GPN to CGPN, GNN to CGNN), which the charge amplifier ties, so that the loop
+bench can open them and hold them to the phase-margin row.
+
+20 OTA gain bench with an open input sweep
+==========================================
+
+The first OTA gain bench swept the input over +-4 mV in 2 uV steps. Past
+100 dB the whole output swing lies within a few microvolts, so only a few
+points fell in the linear range and the gain read low, and the sweep took
+minutes at ss_hot. A servo now holds the output at each swept target and the
+gain is taken from the input it needs, in about 10 s.

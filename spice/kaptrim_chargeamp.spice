@@ -12,7 +12,7 @@
 
 * bias and amplifier
 Xbias  VBP VBPC VBNC VBNI VBN VBT VDD VSS                    kaptrim_bias
-Xota   INP INN OUTP OUTN CMFB VBP VBPC VBNC VBNI VBT VDD VSS kaptrim_ota
+Xota   INP INN OUTP OUTN CMFB VBP VBPC VBNC VBNI VBT GPN GPN GNN GNN VDD VSS kaptrim_ota
 
 * feedback network
 Xcf    INP OUTN INN OUTP                                     kaptrim_feedback_caps

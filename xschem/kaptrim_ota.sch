@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ----------------------------------------------------------------------
-* kaptrim_ota.sch  folded-cascode fully differential OTA
+* kaptrim_ota.sch  gain-boosted folded-cascode fully differential OTA
 * ----------------------------------------------------------------------
 }
 G {}
@@ -8,6 +8,7 @@ K {}
 V {}
 S {}
 E {}
+T {GPN and GNN leave the cell and come back as CGPN and CGNN, so that a loop bench can open one booster of each kind; the level above ties each pair} -400 -260 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUTP}
@@ -18,8 +19,12 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VBPC}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=VBNC}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=VBNI}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=VBT}
-C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
-C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
+C {devices/opin.sym} -400 400 0 0 {name=p11 lab=GPN}
+C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=CGPN}
+C {devices/opin.sym} -400 480 0 0 {name=p13 lab=GNN}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=CGNN}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=VDD}
+C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
@@ -151,23 +156,24 @@ C {devices/lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=M24 W=120 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l101 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l102 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l102 sig_type=std_logic lab=CGPN}
 C {devices/lab_pin.sym} 720 1570 0 1 {name=l103 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} 720 1600 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {20 uA branch, gm/gds about 100} 790 1580 0 0 0.2 0.2 {}
+T {20 uA branch, gate driven by a booster} 790 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1600 0 0 {name=M25 W=120 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l105 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1380 1600 0 0 {name=l106 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l106 sig_type=std_logic lab=GPP}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l107 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M26 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l109 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l110 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l110 sig_type=std_logic lab=CGNN}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l111 sig_type=std_logic lab=SINKN}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {gate driven by a booster} 90 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1800 0 0 {name=M27 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1770 0 1 {name=l113 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l114 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l114 sig_type=std_logic lab=GNP}
 C {devices/lab_pin.sym} 720 1830 0 1 {name=l115 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} 720 1800 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1800 0 0 {name=M28 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -181,19 +187,223 @@ C {devices/lab_pin.sym} 20 1970 0 1 {name=l121 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 700 2000 0 0 {name=C1 value=15f m=1}
-C {devices/lab_pin.sym} 700 1970 0 1 {name=l125 sig_type=std_logic lab=FOLDN}
-C {devices/lab_pin.sym} 700 2030 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 790 1980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 2000 0 0 {name=C2 value=15f m=1}
-C {devices/lab_pin.sym} 1400 1970 0 1 {name=l127 sig_type=std_logic lab=FOLDP}
-C {devices/lab_pin.sym} 1400 2030 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 1490 1980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2200 0 0 {name=C3 value=20f m=1}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l129 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 90 2180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 2200 0 0 {name=C4 value=20f m=1}
-C {devices/lab_pin.sym} 700 2170 0 1 {name=l131 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 700 2230 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 790 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2000 0 0 {name=M32 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2030 0 1 {name=l125 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 680 2000 0 0 {name=l126 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 720 1970 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 2000 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {1 uA} 790 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 2000 0 0 {name=M33 W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2030 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l130 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1420 1970 0 1 {name=l131 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1420 2000 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {M24 density, so REFP sits where VBPC put the fold nodes} 1490 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=M34 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l134 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l135 sig_type=std_logic lab=SHPR}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {level shift, so the booster pair keeps headroom} 90 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2200 0 0 {name=M35 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2170 0 1 {name=l137 sig_type=std_logic lab=SHPR}
+C {devices/lab_pin.sym} 680 2200 0 0 {name=l138 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 720 2230 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2200 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2200 0 0 {name=M40 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2170 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 2200 0 0 {name=l142 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 1420 2230 0 1 {name=l143 sig_type=std_logic lab=SHPN}
+C {devices/lab_pin.sym} 1420 2200 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {same level shift as M34} 1490 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=M41 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l145 sig_type=std_logic lab=SHPN}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l146 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {about 1 uA, long for low noise} 90 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2400 0 0 {name=M42 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 0 1 {name=l149 sig_type=std_logic lab=MBPN}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l150 sig_type=std_logic lab=SHPR}
+C {devices/lab_pin.sym} 720 2430 0 1 {name=l151 sig_type=std_logic lab=TBPN}
+C {devices/lab_pin.sym} 720 2400 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {booster pair, about 30 dB with the mirror} 790 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2400 0 0 {name=M43 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2370 0 1 {name=l153 sig_type=std_logic lab=GPN}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l154 sig_type=std_logic lab=SHPN}
+C {devices/lab_pin.sym} 1420 2430 0 1 {name=l155 sig_type=std_logic lab=TBPN}
+C {devices/lab_pin.sym} 1420 2400 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M44 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l157 sig_type=std_logic lab=TBPN}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l158 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {4 uA} 90 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2600 0 0 {name=M45 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2630 0 1 {name=l161 sig_type=std_logic lab=MBPN}
+C {devices/lab_pin.sym} 680 2600 0 0 {name=l162 sig_type=std_logic lab=MBPN}
+C {devices/lab_pin.sym} 720 2570 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 2600 0 1 {name=l164 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 2600 0 0 {name=M46 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2630 0 1 {name=l165 sig_type=std_logic lab=GPN}
+C {devices/lab_pin.sym} 1380 2600 0 0 {name=l166 sig_type=std_logic lab=MBPN}
+C {devices/lab_pin.sym} 1420 2570 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 2600 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M47 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l170 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l171 sig_type=std_logic lab=SHPP}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2800 0 0 {name=M48 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2770 0 1 {name=l173 sig_type=std_logic lab=SHPP}
+C {devices/lab_pin.sym} 680 2800 0 0 {name=l174 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 720 2830 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2800 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {about 1 uA, long for low noise} 790 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2800 0 0 {name=M49 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l177 sig_type=std_logic lab=MBPP}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=l178 sig_type=std_logic lab=SHPR}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l179 sig_type=std_logic lab=TBPP}
+C {devices/lab_pin.sym} 1420 2800 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=M50 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l181 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l182 sig_type=std_logic lab=SHPP}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l183 sig_type=std_logic lab=TBPP}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3000 0 0 {name=M51 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2970 0 1 {name=l185 sig_type=std_logic lab=TBPP}
+C {devices/lab_pin.sym} 680 3000 0 0 {name=l186 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 720 3030 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 3000 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3000 0 0 {name=M52 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3030 0 1 {name=l189 sig_type=std_logic lab=MBPP}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=l190 sig_type=std_logic lab=MBPP}
+C {devices/lab_pin.sym} 1420 2970 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 3000 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=M53 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l193 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l194 sig_type=std_logic lab=MBPP}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3200 0 0 {name=M36 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3170 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 3200 0 0 {name=l198 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 720 3230 0 1 {name=l199 sig_type=std_logic lab=REFN}
+C {devices/lab_pin.sym} 720 3200 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {M26 density, so REFN sits where VBNC put the sink nodes} 790 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3200 0 0 {name=M37 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3170 0 1 {name=l201 sig_type=std_logic lab=REFN}
+C {devices/lab_pin.sym} 1380 3200 0 0 {name=l202 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 1420 3230 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 3200 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {1 uA} 1490 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3400 0 0 {name=M38 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l206 sig_type=std_logic lab=REFN}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l207 sig_type=std_logic lab=SHNR}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {level shift up} 90 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3400 0 0 {name=M39 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3430 0 1 {name=l209 sig_type=std_logic lab=SHNR}
+C {devices/lab_pin.sym} 680 3400 0 0 {name=l210 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 720 3370 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 3400 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {1 uA} 790 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3400 0 0 {name=M60 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3430 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 3400 0 0 {name=l214 sig_type=std_logic lab=SINKN}
+C {devices/lab_pin.sym} 1420 3370 0 1 {name=l215 sig_type=std_logic lab=SHNN}
+C {devices/lab_pin.sym} 1420 3400 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {same level shift as M38} 1490 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=M61 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l217 sig_type=std_logic lab=SHNN}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l218 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {1 uA} 90 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3600 0 0 {name=M62 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3570 0 1 {name=l221 sig_type=std_logic lab=MBNN}
+C {devices/lab_pin.sym} 680 3600 0 0 {name=l222 sig_type=std_logic lab=SHNR}
+C {devices/lab_pin.sym} 720 3630 0 1 {name=l223 sig_type=std_logic lab=TBNN}
+C {devices/lab_pin.sym} 720 3600 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {booster pair, about 30 dB with the mirror} 790 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3600 0 0 {name=M63 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3570 0 1 {name=l225 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 1380 3600 0 0 {name=l226 sig_type=std_logic lab=SHNN}
+C {devices/lab_pin.sym} 1420 3630 0 1 {name=l227 sig_type=std_logic lab=TBNN}
+C {devices/lab_pin.sym} 1420 3600 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3800 0 0 {name=M64 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3770 0 1 {name=l229 sig_type=std_logic lab=TBNN}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l230 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {2 uA} 90 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3800 0 0 {name=M65 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3830 0 1 {name=l233 sig_type=std_logic lab=MBNN}
+C {devices/lab_pin.sym} 680 3800 0 0 {name=l234 sig_type=std_logic lab=MBNN}
+C {devices/lab_pin.sym} 720 3770 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 3800 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3800 0 0 {name=M66 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3830 0 1 {name=l237 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 1380 3800 0 0 {name=l238 sig_type=std_logic lab=MBNN}
+C {devices/lab_pin.sym} 1420 3770 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 3800 0 1 {name=l240 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4000 0 0 {name=M67 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4030 0 1 {name=l241 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=l242 sig_type=std_logic lab=SINKP}
+C {devices/lab_pin.sym} 20 3970 0 1 {name=l243 sig_type=std_logic lab=SHNP}
+C {devices/lab_pin.sym} 20 4000 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 4000 0 0 {name=M68 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 4030 0 1 {name=l245 sig_type=std_logic lab=SHNP}
+C {devices/lab_pin.sym} 680 4000 0 0 {name=l246 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 720 3970 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 4000 0 1 {name=l248 sig_type=std_logic lab=VDD}
+T {1 uA} 790 3980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 4000 0 0 {name=M69 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3970 0 1 {name=l249 sig_type=std_logic lab=MBNP}
+C {devices/lab_pin.sym} 1380 4000 0 0 {name=l250 sig_type=std_logic lab=SHNR}
+C {devices/lab_pin.sym} 1420 4030 0 1 {name=l251 sig_type=std_logic lab=TBNP}
+C {devices/lab_pin.sym} 1420 4000 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4200 0 0 {name=M70 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4170 0 1 {name=l253 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=l254 sig_type=std_logic lab=SHNP}
+C {devices/lab_pin.sym} 20 4230 0 1 {name=l255 sig_type=std_logic lab=TBNP}
+C {devices/lab_pin.sym} 20 4200 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 4200 0 0 {name=M71 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 4170 0 1 {name=l257 sig_type=std_logic lab=TBNP}
+C {devices/lab_pin.sym} 680 4200 0 0 {name=l258 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 720 4230 0 1 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 4200 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 4200 0 0 {name=M72 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 4230 0 1 {name=l261 sig_type=std_logic lab=MBNP}
+C {devices/lab_pin.sym} 1380 4200 0 0 {name=l262 sig_type=std_logic lab=MBNP}
+C {devices/lab_pin.sym} 1420 4170 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 4200 0 1 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4400 0 0 {name=M73 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4430 0 1 {name=l265 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} -20 4400 0 0 {name=l266 sig_type=std_logic lab=MBNP}
+C {devices/lab_pin.sym} 20 4370 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 4400 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4400 0 0 {name=C5 W=6.9 L=6.9 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {devices/lab_pin.sym} 700 4370 0 1 {name=l269 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 700 4430 0 1 {name=l270 sig_type=std_logic lab=VSS}
+T {100 fF, keeps the sink booster below its mirror pole} 790 4380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 4400 0 0 {name=C6 W=6.9 L=6.9 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {devices/lab_pin.sym} 1400 4370 0 1 {name=l271 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} 1400 4430 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 4600 0 0 {name=C1 value=15f m=1}
+C {devices/lab_pin.sym} 0 4570 0 1 {name=l273 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 0 4630 0 1 {name=l274 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 90 4580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 4600 0 0 {name=C2 value=15f m=1}
+C {devices/lab_pin.sym} 700 4570 0 1 {name=l275 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 700 4630 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 790 4580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 4600 0 0 {name=C3 value=20f m=1}
+C {devices/lab_pin.sym} 1400 4570 0 1 {name=l277 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1400 4630 0 1 {name=l278 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 1490 4580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4800 0 0 {name=C4 value=20f m=1}
+C {devices/lab_pin.sym} 0 4770 0 1 {name=l279 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 0 4830 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {wire load, estimated} 90 4780 0 0 0.2 0.2 {}
