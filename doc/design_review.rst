@@ -216,6 +216,6 @@ specification's ranges allow (commit ab7188b). sf_cold is sf at 1.7 V and
 Every block works at the crossings. The comparator's decision at sf_cold,
 9.15 ns, is close to its 10 ns bound. The OTA's gain over the swing in the
 table is that of the folded cascode before its cascodes were gain-boosted,
-and fell to 65 dB at ff with 1.7 V. The gain-boosted OTA (commit after
-ab7188b, with the OTA gain bench's output servo) gives 109.3, 96.0, 110.3
+and fell to 65 dB at ff with 1.7 V. The gain-boosted OTA (commit c7bce2c, with the
+OTA gain bench's output servo) gives 109.3, 96.0, 110.3
 and 113.2 dB at the four crossings, in the order of the table.
