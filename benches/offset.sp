@@ -45,11 +45,11 @@ Xcf      cf_drive 0 0 0  kaptrim_feedback_caps
 * Samples sit 100 ns ahead of the CLK edges, before the strobe and the drive edge.
 .save v(outp) v(outn) i(Vcf)
 .tran 20n 80.5u uic
-.meas tran cf_current avg i(Vcf) from=1.2u to=1.8u
+.meas tran cf_charge  integ i(Vcf) from=0.9u to=2.1u
 .meas tran outp_a     find v(outp) at=74.9u
 .meas tran outn_a     find v(outn) at=74.9u
 .meas tran outp_b     find v(outp) at=79.9u
 .meas tran outn_b     find v(outn) at=79.9u
 .meas tran offset_mv  param='(outp_a - outn_a + outp_b - outn_b) / 2 * 1000'
-.meas tran offset_ff  param='(outp_a - outn_a + outp_b - outn_b) / 2 * 2 * abs(cf_current) / 1e6 / vref * 1e15'
+.meas tran offset_ff  param='(outp_a - outn_a + outp_b - outn_b) / 2 * 2 * abs(cf_charge) / vref * 1e15'
 .end
