@@ -196,3 +196,28 @@ The first OTA gain bench swept the input over +-4 mV in 2 uV steps. Past
 points fell in the linear range and the gain read low, and the sweep took
 minutes at ss_hot. A servo now holds the output at each swept target and the
 gain is taken from the input it needs, in about 10 s.
+
+21 Pseudo-resistors stall Newton at ff_hot
+==========================================
+
+At ff_hot one channel run took 4 to 5 CPU minutes against 40 s at the other
+corners, over the 4 CPU minutes planned, and CI on a two-core machine failed
+its spec check after 42 minutes (the failing line was not in the part of its
+output kept; a run over its 30-minute time-out is the likely cause, and a
+two-core run here passed in 26 minutes). A release run at 85 C with ff
+devices rejected one step in four, each after the 100 Newton iterations that
+ngspice allows; at 27 C or with ss devices it did not. Taking blocks out of
+the run pointed at the input CM hold and its pseudo-resistors, and a lone
+0.42/20 lvt pair chain driven near 0 V into 2 pF showed it alone: at 85 C
+with fast PMOS its internal nodes never met the voltage tolerance, while
+chains of L 10, or of standard-Vt devices, converged in one or two
+iterations a step (L 12 stalled now and then). Tolerances (abstol, gmin,
+method=gear, itl4) did not change it; vntol of 0.1 mV did, which would blur
+the whole run. Such nodes sit near 0 V while VCM comes up after power-up, so
+most of the cost fell before the first release.
+
+The pseudo-resistor is now 26 pairs at W/L 0.42/11: about the same gate area, 27
+GOhm at ff_hot with 0.5 V across it (the budget is 25 GOhm), and a channel
+run of about 50 s at ff_hot. 28 pairs at L 10 also converged in transient,
+but the noise bench's operating point failed at ss_cold with it, so the
+count and length were taken where both converge.
