@@ -113,9 +113,10 @@ were not simulated when they were raised.
        sits 0.24 V off and the OTA leaves its high-gain range for seconds.
      - Held for the plan, handled by the design as it stands. The output
        leaves the +-0.35 V range as predicted (0.48 to 0.63 V a side), but
-       the reading after the release stays within 1.7 % at every corner
-       (worst at ff_hot with +160 fF) with the gain-boosted OTA, and within
-       3.6 % before it. A fast-recovery mode of the pseudo-resistors is not
+       the reading after the release stays within 1.5 % at every corner
+       (worst at ff_hot with +160 fF, CI run of 5d563e8) with the
+       gain-boosted OTA and the 26-pair pseudo-resistors, and within 3.6 %
+       before the boosters. A fast-recovery mode of the pseudo-resistors is not
        built.
      - Release bench (row release_under_pressure) releases a stored code
        with +160 fF and -160 fF applied at every corner.

@@ -26,7 +26,7 @@ bits in production.
 ## 1 Results
 
 The figures below come from `signoff run signoff/kaptrim.toml` inside
-`.ci/run` on a clean clone of commit dc55d6d (2026-12-21), whose verdict was
+`.ci/run` on a clean clone of commit 5d563e8 (2026-12-21), whose verdict was
 SIGNOFF OPEN with only the model row open. Every figure is from the
 schematic netlists, with junction areas and estimated wire loads; no block
 is drawn yet, so no figure is from an extracted layout. "Worst" is the
@@ -36,13 +36,13 @@ has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | +0.007 % (code 22, residual +16.9 fF) | tt | schematic |
-| function, same run at every corner | within +-4 % | -0.25 % | ff_hot | schematic |
-| gain at +80 fF after trim | within +-4 % | -0.25 % | ff_hot | schematic |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.042 % | ff_hot | schematic |
-| offset, 16 fixed-seed samples | within +-2 fF | 0.008 fF | tt, sample 7 | schematic |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | +0.013 % (code 22, residual +16.9 fF) | tt | schematic |
+| function, same run at every corner | within +-4 % | -0.21 % | ff_hot | schematic |
+| gain at +80 fF after trim | within +-4 % | -0.21 % | ff_hot | schematic |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.040 % | ff_hot | schematic |
+| offset, 16 fixed-seed samples | within +-2 fF | -0.005 fF | tt, sample 3 | schematic |
 | resolution in 2 kHz | at most 10 aF | 9.58 aF | ss_hot | schematic, .noise estimate |
-| residual after trim, five baselines | within +-60 fF | -39.9 fF | ss_hot, -0.6 pF | schematic |
+| residual after trim, five baselines | within +-60 fF | -39.9 fF | ss_cold, -0.6 pF | schematic |
 | phase margin, all amplifier loops | at least 60 deg | 64.9 deg (NMOS-side booster) | ff_hot | schematic |
 | bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | ss_cold | schematic |
 | power, VDD and VREF | at most 1.3 mW | 0.611 mW | tt | schematic |
@@ -61,7 +61,7 @@ The project adds rows of its own, listed below.
 |---|---|---|---|
 | switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold |
 | OTA DC gain at the centre and at +-0.35 V a side | at least 80 dB | 100.8 dB | ss_hot |
-| reading after a release at +-160 fF | within +-4 % | -1.64 % | ff_hot, +160 fF |
+| reading after a release at +-160 fF | within +-4 % | -1.43 % | ff_hot, +160 fF |
 | TRIM_CLK edge to drive edge | at least 20 ns | 28.3 ns | ff_hot |
 | CLK to rising TRIM_CLK | at least 12 ns | 17.2 ns | ff_hot |
 | comparator decision | at most 10 ns | 6.06 ns | ss_cold |
@@ -71,16 +71,19 @@ The project adds rows of its own, listed below.
 
 The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
 (ff_hot) at +0.9 pF, and 44, 38, 38 and 52 at +1.8 pF. Each output side
-swings at most 0.41 V from VCM after trim (tt, +1.8 pF), which is over the
+swings at most 0.40 V from VCM after trim (tt, +1.8 pF), which is over the
 0.35 V planned, because the centre sits up to a half step of the residual
-off VCM. The whole CI run took 6 min 56 s on 8 cores and 46 CPU minutes.
-One channel run takes about 40 s of CPU at tt, ss_cold and ss_hot, but 4 to
-5 minutes at ff_hot, where the solver needs many more iterations a step;
-that is over the 4 CPU minutes planned for one run. Runs made outside CI
-(the corner crossings, reltol 1e-5 and a baseline beyond the DAC's reach)
-are recorded in the kaptrim plan review record, section 3.
+off VCM. The whole CI run took 13 min 41 s on two cores of the design
+machine (`taskset -c 0,1`), with the signoff run's spec check at 816 s.
+One channel run takes about 42 s of CPU at tt, ss_cold and ff_hot (three
+runs at once on the 8-core design machine, timed with /usr/bin/time). Runs made outside CI (the corner crossings, reltol 1e-5 and
+a baseline beyond the DAC's reach) are recorded in the kaptrim plan review
+record, section 3; they ran on earlier commits, which that record names.
 
-The plot below shows that run at tt. The search sets the sign and then
+The plot below shows that run at tt; doc/plot_channel.py makes it from the
+run's waveforms (`python3 doc/plot_channel.py
+build/signoff/kaptrim/spec/channel/tt_baseline_0.9p/channel.dat
+doc/plots/channel_tt.png TITLE`). The search sets the sign and then
 bits 5 to 0, the demodulated output steps to +0.24 V and -0.24 V around the
 residual, and the amplifier's square wave settles well inside each half
 period. The two phases of the demodulated output differ by twice the
