@@ -182,36 +182,27 @@ alter @Ign[acmag] = 1
 ac dec 20 100 1g
 alter @Ign[acmag] = 0
 
-* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2)
-let tv1 = -(ac1.v(outpa) - ac1.v(outna)) / (ac1.v(outp) - ac1.v(outn))
-let id1 = ac2.i(Vbp) - ac2.i(Vbn)
-let ti1 = -id1 / (id1 + 2)
-let tdiff = (tv1*ti1 - 1) / (tv1 + ti1 + 2)
-let tv2 = -(ac3.v(outpa) + ac3.v(outna)) / (ac3.v(outp) + ac3.v(outn))
-let id2 = ac4.i(Vbp) + ac4.i(Vbn)
-let ti2 = -id2 / (id2 + 2)
-let tocm = (tv2*ti2 - 1) / (tv2 + ti2 + 2)
-let tv3 = -(ac5.v(inp) + ac5.v(inn)) / (ac5.v(senp) + ac5.v(senn))
-let id3 = ac6.i(Vsp) + ac6.i(Vsn)
-let ti3 = -id3 / (id3 + 2)
-let ticm = (tv3*ti3 - 1) / (tv3 + ti3 + 2)
-let tv4 = -ac7.v(gpn) / ac7.v(cgpn)
-let ti4 = -ac8.i(Vgp) / (ac8.i(Vgp) + 1)
-let tbp = (tv4*ti4 - 1) / (tv4 + ti4 + 2)
-let tv5 = -ac9.v(gnn) / ac9.v(cgnn)
-let ti5 = -ac10.i(Vgn) / (ac10.i(Vgn) + 1)
-let tbn = (tv5*ti5 - 1) / (tv5 + ti5 + 2)
+* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2), with Ti = -Id/(Id + k) from the
+* current Id that the injection of k units drives back into the loop
+define middlebrook(tv, ti) (tv*ti - 1) / (tv + ti + 2)
+define current_ratio(id, k) -id / (id + k)
+define margin(t) 180 + 180/pi*cph(t)
+let tdiff = middlebrook(-(ac1.v(outpa) - ac1.v(outna)) / (ac1.v(outp) - ac1.v(outn)), current_ratio(ac2.i(Vbp) - ac2.i(Vbn), 2))
+let tocm = middlebrook(-(ac3.v(outpa) + ac3.v(outna)) / (ac3.v(outp) + ac3.v(outn)), current_ratio(ac4.i(Vbp) + ac4.i(Vbn), 2))
+let ticm = middlebrook(-(ac5.v(inp) + ac5.v(inn)) / (ac5.v(senp) + ac5.v(senn)), current_ratio(ac6.i(Vsp) + ac6.i(Vsn), 2))
+let tbp = middlebrook(-ac7.v(gpn) / ac7.v(cgpn), current_ratio(ac8.i(Vgp), 1))
+let tbn = middlebrook(-ac9.v(gnn) / ac9.v(cgnn), current_ratio(ac10.i(Vgn), 1))
 
 let mag_diff = mag(tdiff)
 let mag_ocm = mag(tocm)
 let mag_icm = mag(ticm)
-let ph_diff = 180 + 180/pi*cph(tdiff)
-let ph_ocm = 180 + 180/pi*cph(tocm)
-let ph_icm = 180 + 180/pi*cph(ticm)
 let mag_bp = mag(tbp)
 let mag_bn = mag(tbn)
-let ph_bp = 180 + 180/pi*cph(tbp)
-let ph_bn = 180 + 180/pi*cph(tbn)
+let ph_diff = margin(tdiff)
+let ph_ocm = margin(tocm)
+let ph_icm = margin(ticm)
+let ph_bp = margin(tbp)
+let ph_bn = margin(tbn)
 let lf_icm = mag_icm[20]
 let icm_10k = mag_icm[40]
 let lf_diff = db(mag_diff[20])
