@@ -6,7 +6,6 @@ kaptrim channel: power-up, trim, then 0 and +-80 fF
 .param vdd=1.8 vref=1.2 baseline=0.9p
 .param step=80
 
-.include $ROOT/spice/kaptrim_chargeamp.spice
 .include $ROOT/spice/kaptrim_channel.spice
 
 * ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@ kaptrim noise: amplifier with sensor, DAC and dummy in one chopper phase
 
 .param vdd=1.8 vref=1.2
 
-.include $ROOT/spice/kaptrim_chargeamp.spice
+.include $ROOT/spice/kaptrim_core.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and static phase
@@ -37,7 +37,8 @@ Xvcm     vref vcm 0                                                    kaptrim_v
 * Amplifier, demodulator and loads
 * ----------------------------------------------------------------------------
 
-Xamp     membrane dummy aoutp aoutn cmfb vbn amp_reset vcm vdd 0       kaptrim_chargeamp_core
+Xbias    vbp vbpc vbnc vbni vbn vbt vdd 0                              kaptrim_bias
+Xamp     membrane dummy aoutp aoutn cmfb vbp vbpc vbnc vbni vbt amp_reset vcm vdd 0 kaptrim_amplifier
 Xcmfb    aoutp aoutn vcm vbn cmfb p1 p2 vdd 0                          kaptrim_cmfb
 Xdemod   aoutp aoutn outp outn p1 p2 vdd 0                             kaptrim_demod
 Cload_p  outp 0 1p

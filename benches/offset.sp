@@ -5,7 +5,6 @@ kaptrim offset: equal arms, DAC at code zero
 
 .param vdd=1.8 vref=1.2
 
-.include $ROOT/spice/kaptrim_chargeamp.spice
 .include $ROOT/spice/kaptrim_channel.spice
 
 * ----------------------------------------------------------------------------

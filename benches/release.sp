@@ -5,7 +5,6 @@ kaptrim release: stored code released with pressure applied
 
 .param vdd=1.8 vref=1.2 signal=160f
 
-.include $ROOT/spice/kaptrim_chargeamp.spice
 .include $ROOT/spice/kaptrim_channel.spice
 
 * ----------------------------------------------------------------------------

@@ -104,7 +104,3 @@ C {devices/lab_pin.sym} 780 1200 0 1 {name=l61 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 660 1160 0 0 {name=l62 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 680 1160 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 660 1240 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=5f m=1}
-C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
-T {wire load, estimated} -910 280 0 0 0.2 0.2 {}

@@ -42,11 +42,3 @@ C {devices/lab_pin.sym} 80 200 0 1 {name=l17 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -40 160 0 0 {name=l18 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -40 240 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=15f m=1}
-C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
-T {wire load, estimated} -910 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1000 600 0 0 {name=Cw2 value=15f m=1}
-C {devices/lab_pin.sym} -1000 570 0 1 {name=lw3 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} -1000 630 0 1 {name=lw4 sig_type=std_logic lab=VSS}
-T {wire load, estimated} -910 580 0 0 0.2 0.2 {}

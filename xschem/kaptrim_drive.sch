@@ -59,11 +59,3 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l29 sig_type=std_logic lab=PLATE2}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l30 sig_type=std_logic lab=PHBN}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=150f m=1}
-C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=PLATE1}
-C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
-T {wire load, estimated, plate route to the pad} -910 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1000 600 0 0 {name=Cw2 value=150f m=1}
-C {devices/lab_pin.sym} -1000 570 0 1 {name=lw3 sig_type=std_logic lab=PLATE2}
-C {devices/lab_pin.sym} -1000 630 0 1 {name=lw4 sig_type=std_logic lab=VSS}
-T {wire load, estimated, plate route to the pad} -910 580 0 0 0.2 0.2 {}

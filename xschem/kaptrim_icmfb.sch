@@ -202,7 +202,3 @@ C {devices/lab_pin.sym} 700 2430 0 1 {name=l130 sig_type=std_logic lab=HOLD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2400 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2370 0 1 {name=l131 sig_type=std_logic lab=INJN}
 C {devices/lab_pin.sym} 1400 2430 0 1 {name=l132 sig_type=std_logic lab=HOLD}
-C {devices/capa.sym} -1000 300 0 0 {name=Cw1 value=10f m=1}
-C {devices/lab_pin.sym} -1000 270 0 1 {name=lw1 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} -1000 330 0 1 {name=lw2 sig_type=std_logic lab=VSS}
-T {wire load, estimated} -910 280 0 0 0.2 0.2 {}

@@ -391,19 +391,3 @@ T {100 fF, keeps the sink booster below its mirror pole} 790 4380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 4400 0 0 {name=C6 W=6.9 L=6.9 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1400 4370 0 1 {name=l271 sig_type=std_logic lab=GNP}
 C {devices/lab_pin.sym} 1400 4430 0 1 {name=l272 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 4600 0 0 {name=C1 value=15f m=1}
-C {devices/lab_pin.sym} 0 4570 0 1 {name=l273 sig_type=std_logic lab=FOLDN}
-C {devices/lab_pin.sym} 0 4630 0 1 {name=l274 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 90 4580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 4600 0 0 {name=C2 value=15f m=1}
-C {devices/lab_pin.sym} 700 4570 0 1 {name=l275 sig_type=std_logic lab=FOLDP}
-C {devices/lab_pin.sym} 700 4630 0 1 {name=l276 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 790 4580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 4600 0 0 {name=C3 value=20f m=1}
-C {devices/lab_pin.sym} 1400 4570 0 1 {name=l277 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1400 4630 0 1 {name=l278 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 1490 4580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 4800 0 0 {name=C4 value=20f m=1}
-C {devices/lab_pin.sym} 0 4770 0 1 {name=l279 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 0 4830 0 1 {name=l280 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 90 4780 0 0 0.2 0.2 {}

@@ -37,7 +37,3 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {lvt so that it drives at 1.7 V} 90 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 200 0 0 {name=C1 value=1f m=1}
-C {devices/lab_pin.sym} 700 170 0 1 {name=l17 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 700 230 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {wire load, estimated} 790 180 0 0 0.2 0.2 {}

@@ -1,17 +1,14 @@
 * ----------------------------------------------------------------------------
-* kaptrim_chargeamp.spice  chopped charge amplifier of the channel
+* kaptrim_core.spice  drawn core: charge amplifier and both choppers
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Amplifier core: everything but the switched-capacitor CMFB
+* Charge amplifier without its CMFB
 * ----------------------------------------------------------------------------
 
-* CMFB and VBN are ports so that .ac and .noise benches can hold the CMFB
-* node's DC level, which the switched capacitors leave undefined.
-.subckt kaptrim_chargeamp_core INP INN OUTP OUTN CMFB VBN AMP_RESET VCM VDD VSS
+.subckt kaptrim_amplifier INP INN OUTP OUTN CMFB VBP VBPC VBNC VBNI VBT AMP_RESET VCM VDD VSS
 
-* bias and amplifier
-Xbias  VBP VBPC VBNC VBNI VBN VBT VDD VSS                    kaptrim_bias
+* amplifier
 Xota   INP INN OUTP OUTN CMFB VBP VBPC VBNC VBNI VBT GPN GPN GNN GNN VDD VSS kaptrim_ota
 
 * feedback network
@@ -24,13 +21,17 @@ Xresn  INN OUTP AMP_RESET VDD VSS                            kaptrim_switch
 * input common-mode hold
 Xicm   INP INN INP INN VCM VBT VBNI VBPC AMP_RESET VDD VSS   kaptrim_icmfb
 
-.ends kaptrim_chargeamp_core
+.ends kaptrim_amplifier
 
 * ----------------------------------------------------------------------------
-* Charge amplifier
+* Core
 * ----------------------------------------------------------------------------
 
-.subckt kaptrim_chargeamp INP INN OUTP OUTN P1 P2 AMP_RESET VCM VDD VSS
-Xcore  INP INN OUTP OUTN CMFB VBN AMP_RESET VCM VDD VSS      kaptrim_chargeamp_core
-Xcmfb  OUTP OUTN VCM VBN CMFB P1 P2 VDD VSS                  kaptrim_cmfb
-.ends kaptrim_chargeamp
+* CMFB is a port so that .noise and .ac benches can hold it.
+.subckt kaptrim_core VDD VSS VREF PH PHB P1 P2 AMP_RESET VCM VBP VBPC VBNC VBNI VBN VBT
++ INP INN AOUTP AOUTN CMFB OUTP OUTN PLATE1 PLATE2
+Xamp   INP INN AOUTP AOUTN CMFB VBP VBPC VBNC VBNI VBT AMP_RESET VCM VDD VSS kaptrim_amplifier
+Xcmfb  AOUTP AOUTN VCM VBN CMFB P1 P2 VDD VSS                kaptrim_cmfb
+Xdemod AOUTP AOUTN OUTP OUTN P1 P2 VDD VSS                   kaptrim_demod
+Xdrive PH PHB VREF PLATE1 PLATE2 VDD VSS                     kaptrim_drive
+.ends kaptrim_core
