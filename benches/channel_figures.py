@@ -9,6 +9,7 @@ import numpy as np
 
 GUARD = 150e-9        # sample this long before a drive edge, ahead of the strobe's kickback
 SETTLE_AT = 2.5e-6    # settling is judged this long after each drive edge
+LEAST_STEP = 20e-3    # smallest amplifier step whose settling is judged, V
 UNIT = 1e-15          # v(sig) is in fF
 
 
@@ -92,17 +93,18 @@ def settled_pair(time, value, edges, start, end):
 
 
 def settle_errors(time, value, edges, start, end):
-    """Error 2.5 us after each edge against the end of the same half period, as a share of the step."""
+    """Error 2.5 us after each edge against the end of the same half period, as a share of the step.
+
+    Edges whose step is below LEAST_STEP are left out, because their error
+    would be read below the solver's tolerance.
+    """
     errors = []
     inside = edges[(edges - GUARD > start) & (edges <= end)]
     for edge, following in zip(inside[:-1], inside[1:]):
         before, final, early = sample(time, value, [edge - GUARD, following - GUARD, edge + SETTLE_AT])
         step = final - before
-        if abs(step) < 1e-3:
-            raise FigureError(f"no step at the edge at {edge:.6g} s")
-        errors.append(abs(early - final) / abs(step))
-    if not errors:
-        raise FigureError(f"no whole half period between {start:.6g} and {end:.6g} s")
+        if abs(step) >= LEAST_STEP:
+            errors.append(abs(early - final) / abs(step))
     return errors
 
 
@@ -174,9 +176,12 @@ def figures(data):
     result["function_error_pct"] = worst([plus_error, minus_error])
     result["residual_ff"] = level["zero"] / gain
 
-    # settling on the edges of the signal plateaus
-    errors = settle_errors(time, amp, edges, t2, t3) + settle_errors(time, amp, edges, t4, t5)
-    result["settle_error_pct"] = max(errors) * 100
+    # settling on every edge after the final release, zero-signal plateau included
+    errors = [settle_errors(time, amp, edges, start, end) for start, end in ((t0, t1), (t2, t3), (t4, t5))]
+    if not errors[1] or not errors[2]:
+        raise FigureError("no edge with a step of 20 mV or more on a signal plateau")
+    result["settle_error_pct"] = max(sum(errors, [])) * 100
+    result["settle_zero_error_pct"] = max(errors[0]) * 100 if errors[0] else 0.0
 
     # power over whole periods at zero signal
     periods = rising[(rising > t0) & (rising < t1)]

@@ -1,12 +1,13 @@
-kaptrim bias start-up after a 1 ms supply ramp
+kaptrim bias start-up after a supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp  bias start-up after a 1 ms supply ramp
+* startup.sp  bias start-up after a supply ramp
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8 vref=1.2
+.param vdd=1.8 vref=1.2 ramp=1m
+.param settle=0.5m stop={ramp + settle}
 
 * copy powered by a ramp from 0 V
-Vramp  vdda  0 pwl(0 0 1m {vdd})
+Vramp  vdda  0 pwl(0 0 {ramp} {vdd})
 Xramp  vbpa vbpca vbnca vbnia vbna vbta vdda 0 kaptrim_bias
 Xloada sinka vbta 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1
 Vsnka  vdda sinka 0
@@ -18,13 +19,15 @@ Xloadb sinkb vbtb 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1
 Vsnkb  vddb sinkb 0
 .nodeset v(vbpb)=1.0 v(vbtb)=0.55 v(xhold.ncore)=0.53
 
+.tran {ramp/500} {stop} 0 {min(ramp/100, 10u)}
+
 .control
-set num_threads=1
 save i(Vsnka) i(Vsnkb) v(vdda)
-tran 2u 1.5m 0 10u
-meas tran iramp find i(Vsnka) at=1.5m
-meas tran ihold find i(Vsnkb) at=1.5m
-let ratio = iramp/ihold
+run
+
+* currents at the end of the run
+let last = length(time) - 1
+let ratio = i(Vsnka)[last] / i(Vsnkb)[last]
 echo "bias_ratio = $&ratio"
 .endc
 .end

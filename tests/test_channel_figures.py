@@ -19,8 +19,11 @@ NAMES = ["time", "v(plate1)", "v(outp)", "v(outn)", "v(xchan.aoutp)", "v(xchan.a
          "v(oor)", "v(sign)"] + [f"v(code{k})" for k in range(6)]
 
 
-def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130e-6):
-    """A run whose figures are known: gains off by the given shares, settling with TAU."""
+def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130e-6, zero_tau=TAU):
+    """A run whose figures are known: gains off by the given shares, settling with TAU.
+
+    Edges before the signal steps settle with zero_tau instead.
+    """
     time = np.arange(0, 226e-6, 10e-9)
     gain = VREF * 1e-15 / (2 * CF)
     edges = np.sort(np.concatenate([np.arange(5.04e-6, 226e-6, 10e-6), np.arange(10.04e-6, 226e-6, 10e-6)]))
@@ -36,7 +39,8 @@ def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130
     for index, edge in enumerate(list(edges) + [time[-1] + 1]):
         stop = np.searchsorted(time, edge)
         target = (demod[last] if index % 2 == 1 else -demod[last]) if index > 0 else 0.0
-        amp[last:stop] = target + (value - target) * np.exp(-(time[last:stop] - time[last]) / TAU)
+        tau = zero_tau if edge < 172.5e-6 else TAU
+        amp[last:stop] = target + (value - target) * np.exp(-(time[last:stop] - time[last]) / tau)
         value, last = amp[stop - 1] if stop > last else value, stop
 
     ramp = np.interp(time, [0, 1e-6, 2e-6, 1], [0, 0, 1, 1])
@@ -83,6 +87,25 @@ def test_negative_residual_keeps_its_sign():
 def test_settling_of_a_known_time_constant():
     expected = math.exp(-cf.SETTLE_AT / TAU) * 100
     assert cf.figures(channel())["settle_error_pct"] == pytest.approx(expected, rel=0.05)
+
+
+def test_settling_takes_the_slower_zero_signal_edges():
+    slow = cf.figures(channel(zero_tau=0.5e-6))
+    assert slow["settle_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / 0.5e-6) * 100, rel=0.05)
+    assert slow["settle_zero_error_pct"] == pytest.approx(slow["settle_error_pct"])
+
+
+def test_settling_keeps_the_signal_edges_when_zero_signal_is_faster():
+    fast = cf.figures(channel(zero_tau=0.3e-6))
+    assert fast["settle_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / TAU) * 100, rel=0.05)
+    assert fast["settle_zero_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / 0.3e-6) * 100, rel=0.05)
+
+
+def test_settling_leaves_out_steps_below_20_mv():
+    # 1 fF of residual steps the amplifier by about 6 mV on the zero-signal edges
+    small = cf.figures(channel(residual=1.0, zero_tau=0.5e-6))
+    assert small["settle_zero_error_pct"] == 0.0
+    assert small["settle_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / TAU) * 100, rel=0.05)
 
 
 def test_round_trip_through_a_file(tmp_path):
