@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 720 1430 0 1 {name=l89 sig_type=std_logic lab=HOLDTOP}
 C {devices/lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 720 1370 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {xschem/kaptrim_pseudores.sym} 1400 1400 0 0 {name=X1}
+C {xschem/kaptrim_pseudores_filter.sym} 1400 1400 0 0 {name=X1}
 C {devices/lab_pin.sym} 1320 1400 0 0 {name=l93 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1480 1400 0 1 {name=l94 sig_type=std_logic lab=SERVO}
 T {ties the servo gate to HOLD at low frequency, so HOLD rests near VCM} 1490 1380 0 0 0.2 0.2 {}
@@ -163,7 +163,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C1 W=31.5 L=31.5 MF=1 model=c
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l107 sig_type=std_logic lab=SERVO}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {2 pF, servo below 3 kHz at ff_hot} 90 1780 0 0 0.2 0.2 {}
-C {xschem/kaptrim_pseudores.sym} 700 1800 0 0 {name=X2}
+C {xschem/kaptrim_pseudores_filter.sym} 700 1800 0 0 {name=X2}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l109 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 780 1800 0 1 {name=l110 sig_type=std_logic lab=QUIET}
 T {filters VCM for the reference gates, because its clock kicks would reach the inputs as common mode} 790 1780 0 0 0.2 0.2 {}
