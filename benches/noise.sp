@@ -5,7 +5,7 @@ kaptrim noise: amplifier with sensor, DAC and dummy in one chopper phase
 
 .param vdd=1.8 vref=1.2
 
-.include $ROOT/spice/kaptrim_core.spice
+.include $ROOT/spice/kaptrim_amplifier.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and static phase

@@ -221,3 +221,70 @@ GOhm at ff_hot with 0.5 V across it (the budget is 25 GOhm), and a channel
 run of about 50 s at ff_hot. 28 pairs at L 10 also converged in transient,
 but the noise bench's operating point failed at ss_cold with it, so the
 count and length were taken where both converge.
+
+22 Pseudo-resistors leak at fs and 85 C
+=======================================
+
+With fs devices at 1.9 V and 85 C and low passives, at a +1.8 pF baseline,
+the settling figure read 0.110 % on the signal edges and 0.186 % on the
+zero-signal edges, against 0.1 %, and the gain error -0.45 %. The
+pfet_01v8_lvt threshold shifts by +0.155 V at fs against +0.09 V at ff, so
+the zero-VGS leakage of the 26-pair chain was about three times that of
+ff_hot: 10 GOhm a side with 0.5 V across it, against 27 GOhm at ff_hot. The
+output drooped through it by about 110 V/s after each edge, and the
+zero-signal edges, whose step is a residual of up to one LSB on top of the
+output centre's offset, read worst.
+
+A lone chain's resistance is set by the total gate length in series: 13
+stacked pairs of two devices a side gave the same 10 GOhm as 26 plain
+pairs, so the count had to grow. The two feedback pseudo-resistors are now
+78 pairs at W/L 0.42/11 (30 GOhm at fs_hot, 80 GOhm at ff_hot, the same
+length that converges in note 21), and the settling figure at fs_hot is
+0.078 %. The input CM hold's two filter chains stay at 26 pairs in a cell
+of their own (kaptrim_pseudores_filter), because the AC benches' operating
+points did not converge at ss_cold and tt with 78-pair filters (note 24).
+A channel run now takes 5.4 to 6.3 CPU minutes at every corner on the
+design machine, against 4.1 to 4.2 minutes before (both measured there with
+/usr/bin/time, one run a core).
+
+23 Parent netlists carried their children
+=========================================
+
+The xschem netlists of kaptrim_demod, kaptrim_cmfb and kaptrim_icmfb held
+the bodies of kaptrim_switch and kaptrim_pseudores, and every channel run
+logged "redefinition of .subckt kaptrim_switch, ignored". Once a child is
+drawn, such a copy can stand in for its extraction. The Makefile now keeps
+only the top cell of each xschem netlist, and the core's schematic
+(spice/kaptrim_core.spice) references its leaves by name.
+
+The estimated wire-load capacitors left the leaves that are drawn in the
+core, because LVS refuses ideal elements and the extraction gives the real
+loads. The benches that instantiate those leaves on their own (loop, OTA
+gain, noise) carry the same estimates on the leaves' nodes, and the
+channel carries its own estimates on the nets outside the core.
+
+The tool still writes a listed cell once for every listed parent that
+uses it, so a bench that instantiates a listed leaf both directly and
+through another listed cell logs a redefinition of identical text; the
+pending list holds it.
+
+24 Operating points with long pseudo-resistor chains
+====================================================
+
+With 52 or more pairs in the feedback chains, the noise bench's operating
+point failed at ss_cold (dynamic and true gmin stepping and source stepping
+all failed) and ngspice fell back to a transient one, which the noise
+script refuses. With 78-pair chains in the input CM hold's filters as well,
+the loop bench's transient operating point came out with HOLD at 0 V and
+the input common mode at 0.29 V, because chains of some 150 TOhm at -20 C
+do not settle within ngspice's transient start. Nodesets on every chain
+node, more Newton iterations (itl1 of 500) and gmin steps did not help. A
+shunt of 1 fS on every node (rshunt) converged, but pulled the filter
+nodes 0.1 V off through their chains, so it was dropped.
+
+The noise and loop benches now run with a junction gmin of 10 pS (the
+default is 1 pS), which converges at every corner. It adds about 10 pA
+into each amplifier input through the reset switches' junctions, moves the
+output common mode by about 8 mV and reads the resolution 1.5 % higher at
+ss_cold with the former 26-pair chains (7.92 aF against 7.80 aF), so the
+estimate errs high.

@@ -43,7 +43,7 @@ covered, with the reason.
      - Gain and function rows at ss_cold on the channel bench. The OTA gain
        bench (row ota_dc_gain) gives the DC gain at the centre and at
        +-0.35 V a side at every corner, and was run once at sf_cold outside
-       CI (section 3).
+       CI (section 4).
    * - DR3
      - Standard-threshold transmission gates near 0.8 V sat in a dead band at
        ss_cold.
@@ -62,12 +62,16 @@ covered, with the reason.
        function error.
    * - DR5
      - The settling figure on the zero-signal edges is below the solver's
-       tolerance.
+       tolerance. The premise was wrong: the trim leaves up to one LSB, not
+       about 2 fF, so the zero-signal step is 0.14 to 0.20 V (FC2).
      - medium
-     - Settling taken on the edges after the +80 fF and -80 fF steps against
-       the end of the same half period, reltol 1e-4.
-     - Channel bench (settle_error_pct). The run at reltol 1e-5 is recorded
-       in section 3.
+     - First fix, now withdrawn: settling taken only on the edges after the
+       +80 fF and -80 fF steps. The figure is now the worst over every edge
+       after the final release whose step is 20 mV or more, against the end
+       of the same half period, reltol 1e-4.
+     - Channel bench (settle_error_pct, settle_zero_error_pct) and the test
+       of the figure script on zero-signal edges that settle worse than the
+       signal edges. The run at reltol 1e-5 is recorded in section 4.
    * - DR6
      - The budgets left out the input pair's gate capacitance and took the
        flicker corner at DC.
@@ -91,7 +95,7 @@ covered, with the reason.
        the range at cap_low is stated as unmet.
      - Row dac_reach at tt. The trim testbench checks OUT_OF_RANGE at
        +-2.6 pF. The channel run at ff_hot with 2.4 pF is recorded in
-       section 3.
+       section 4.
 
 2 Cases from a second reading
 =============================
@@ -126,7 +130,83 @@ were not simulated when they were raised.
      - Not built yet. There is no drawn core.
      - Listed on the pending list with the core layout.
 
-3 Runs outside CI
+3 Review of the first cut
+=========================
+
+The first cut of the whole channel on schematics was reviewed by reading
+its netlists, decks and scripts, by recomputing figures from the waveforms
+of a CI run, and by single-corner runs at corners outside CI. The findings
+and their covering tests or runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - At fs, 1.9 V, 85 C with low passives and a +1.8 pF baseline the
+       settling figure read 0.110 % and the gain error -0.45 %, because the
+       26-pair pseudo-resistors fell to about 10 GOhm a side.
+     - high
+     - fs_hot is a corner of every row. The feedback pseudo-resistors are
+       78 pairs at W/L 0.42/11, 30 GOhm a side at fs_hot (design note 22).
+     - Every row at fs_hot in CI: settling, gain, function and residual on
+       the channel bench.
+   * - FC2
+     - The settling figure skipped the zero-signal edges, where droop is
+       largest as a share of the step (0.185 % at fs_hot).
+     - medium
+     - The figure is the worst over every edge after the final release
+       whose step is 20 mV or more.
+     - Channel bench (settle_error_pct, settle_zero_error_pct); test of the
+       figure script with zero-signal edges that settle worse than the
+       signal edges, in both orders, and with a step under 20 mV.
+   * - FC3
+     - The gain rows are normalised to a spare feedback pair, so a pair
+       sized at 150 fF reads no error.
+     - medium
+     - A row of the project's own holds the measured Cf at tt.
+     - Row feedback_capacitance (channel bench, 198 to 202 fF at tt) and
+       row core_feedback_capacitance on the drawn core (core bench).
+   * - FC4
+     - Parent netlists carried copies of their children, which could stand
+       in for a drawn child's extraction.
+     - medium
+     - Each xschem netlist keeps its top cell only, and the core's SPICE
+       references its leaves (design note 23).
+     - No parent netlist in build/xschem holds a child's body. Runs of
+       benches that reach one listed leaf through two listed cells still
+       log a redefinition of identical text written by the tool, which the
+       pending list holds.
+   * - FC5
+     - The resolution row had 4 % margin on a schematic estimate.
+     - medium
+     - Noise contributors taken at the worst corner, and the amplifier
+       sized for 8 aF or less at every corner with 1.0 mW or less at tt.
+     - Resolution row (noise bench) at every corner, with the breakdown
+       recorded in section 4.
+   * - FC6
+     - No leakage budget for the MEMBRANE pin.
+     - medium
+     - The datasheet is to give the largest MEMBRANE leakage that keeps the
+       function row at the hot corners.
+     - Not covered yet. It is a recorded datasheet run, not built.
+   * - FC7
+     - Reference noise folds in through the 5 pF arms.
+     - low
+     - The datasheet is to state the reference noise requirement.
+     - Not covered yet. It is a recorded datasheet run, not built.
+   * - FC8
+     - The recorded crossings predate the gain boosters.
+     - low
+     - The crossings are run again on the final schematics.
+     - Crossing runs in section 4, naming their commit.
+
+4 Runs outside CI
 =================
 
 The runs below were made once with ``signoff sim`` on the schematics and are
