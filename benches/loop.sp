@@ -88,6 +88,25 @@ Cwdum  inn   0     60f
 Clp    outp  0 1.8p
 Cln    outn  0 1.8p
 
+* wire loads of the core's leaves, estimated; the leaves carry none, because
+* the extracted core will give them
+Cwfn   xota.foldn  0 15f
+Cwfp   xota.foldp  0 15f
+Cwon   outna       0 20f
+Cwop   outpa       0 20f
+Cwcm   cmfb        0 5f
+Cwhold xicm.hold   0 10f
+Cwe1   xresp.enb   0 1f
+Cwe2   xresn.enb   0 1f
+Cwe3   xcmfb.x1.enb 0 1f
+Cwe4   xcmfb.x2.enb 0 1f
+Cwe5   xcmfb.x3.enb 0 1f
+Cwe6   xcmfb.x4.enb 0 1f
+Cwe7   xcmfb.x5.enb 0 1f
+Cwe8   xcmfb.x6.enb 0 1f
+Cwe9   xcmfb.x7.enb 0 1f
+Cwe10  xcmfb.x8.enb 0 1f
+
 * charge amplifier, opened at the OTA outputs, at the hold's sense gates and
 * at one booster of each kind
 Xbias  vbp vbpc vbnc vbni vbn vbt vdd 0                  kaptrim_bias

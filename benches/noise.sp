@@ -45,6 +45,41 @@ Cload_p  outp 0 1p
 Cload_n  outn 0 1p
 
 * ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+
+* The core's leaves carry no wire loads, because the extracted core will give
+* them, so the estimates are placed here on the leaves' nodes.
+Cw_foldn     xamp.xota.foldn   0  15f
+Cw_foldp     xamp.xota.foldp   0  15f
+Cw_aoutn     aoutn             0  20f
+Cw_aoutp     aoutp             0  20f
+Cw_cmfb      cmfb              0  5f
+Cw_hold      xamp.xicm.hold    0  10f
+Cw_outp      outp              0  15f
+Cw_outn      outn              0  15f
+Cw_enb_rp    xamp.xresp.enb    0  1f
+Cw_enb_rn    xamp.xresn.enb    0  1f
+Cw_enb_c1    xcmfb.x1.enb      0  1f
+Cw_enb_c2    xcmfb.x2.enb      0  1f
+Cw_enb_c3    xcmfb.x3.enb      0  1f
+Cw_enb_c4    xcmfb.x4.enb      0  1f
+Cw_enb_c5    xcmfb.x5.enb      0  1f
+Cw_enb_c6    xcmfb.x6.enb      0  1f
+Cw_enb_c7    xcmfb.x7.enb      0  1f
+Cw_enb_c8    xcmfb.x8.enb      0  1f
+Cw_enb_d1    xdemod.x1.enb     0  1f
+Cw_enb_d2    xdemod.x2.enb     0  1f
+Cw_enb_d3    xdemod.x3.enb     0  1f
+Cw_enb_d4    xdemod.x4.enb     0  1f
+
+* outside the core, as in the channel
+Cw_membrane  membrane          0  60f
+Cw_dummy     dummy             0  60f
+Cw_plate1    plate1            0  150f
+Cw_plate2    plate2            0  150f
+
+* ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
 
@@ -63,6 +98,7 @@ Rcm      cm_servo cmfb  1e10  noisy=0
 
 * The 100 points fall exactly on the odd harmonics 0.1, 0.3 ... 19.9 MHz.
 .control
+set num_threads=1
 ac lin 1 100k 100k
 let charge_gain = mag(v(outp, outn)) / 5p
 wrdata noise_gain.dat charge_gain

@@ -16,6 +16,13 @@ Ecm      cmfb 0  value = {v(vbn) + 20*((v(outp) + v(outn))/2 - 2*vref/3)}
 Cload_p  outp 0  1.8p
 Cload_n  outn 0  1.8p
 
+* wire loads, estimated; the OTA leaf carries none, because the extracted
+* core will give them
+Cw_foldn xota.foldn 0  15f
+Cw_foldp xota.foldp 0  15f
+Cw_outn  outn       0  20f
+Cw_outp  outp       0  20f
+
 * differential input about the 0.8 V common mode, set by a servo that holds
 * the output at the swept target; with over 100 dB of gain an open sweep of
 * the input leaves only a few points in the linear range
@@ -29,6 +36,7 @@ Einn     inn 0  value = {2*vref/3 - v(vid)/2}
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 dc Vtarget -0.72 0.72 0.01
 let vod = v(outp) - v(outn)
 let gain_db = db(deriv(vod) / deriv(v(vid)))
