@@ -140,6 +140,12 @@ Rdcn   inn outp 1e9
 Ecm    cmref 0 value = {v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcm))}
 Rcmdc  cmref cmfb 1e10
 
+* Start from the noise bench's guess. Without it the operating point at
+* ss_cold fell back to a transient one for some OTA sizes, because Newton
+* does not settle the pseudo-resistor chains.
+.nodeset v(inp)=0.8 v(inn)=0.8 v(outp)=0.8 v(outn)=0.8 v(vcm)=0.8
++        v(xicm.hold)=0.8 v(xicm.servo)=0.8
+
 .control
 set num_threads=1
 save all

@@ -16,13 +16,13 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=VBT}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=60 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=30 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=NCORE}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {unit of the OTA current sources, 10 uA} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=60 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of the OTA current sources, 10 uA, 30/4 as in M22} 90 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=30 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 680 600 0 0 {name=l41 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {pulls VBP down while the core is off} 790 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=M11 W=60 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=M11 W=30 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l44 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l45 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l46 sig_type=std_logic lab=VDD}
@@ -90,25 +90,25 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l49 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {unit of the tails, 1 uA/um} 90 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M13 W=60 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M13 W=30 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l52 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l53 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {10 uA} 790 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M14 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M14 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l56 sig_type=std_logic lab=VBNX}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l57 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {one finger of an OTA sink} 1490 780 0 0 0.2 0.2 {}
+T {one finger of an OTA sink, 4/2} 1490 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M21 W=20 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l60 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l61 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l62 sig_type=std_logic lab=VBNX}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {cascode, so the replica sees the sink's own drain voltage} 90 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M15 W=30 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M15 W=15 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l64 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l65 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l66 sig_type=std_logic lab=VDD}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 1380 1000 0 0 {name=l69 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1000 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {weak diode, leaves about 0.2 V on the sinks} 1490 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M19 W=30 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M19 W=15 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l72 sig_type=std_logic lab=VBNI}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l73 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l74 sig_type=std_logic lab=VDD}

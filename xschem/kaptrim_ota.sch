@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {10 x 12/0.5 a side, 100 uA, gm about 2 mS} 90 -20 0 0 0.2 0.2 {}
+T {20 x 12/0.5 a side with M80-M99, 200 uA; the pair gives most of the noise, so its current is doubled} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=INP}
@@ -126,30 +126,30 @@ C {devices/lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l78 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l79 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=M21 W=200 L=1 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=M21 W=400 L=1 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l81 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l82 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {20 bias units, 200 uA} 1490 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M30 W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {40 bias units, 400 uA} 1490 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M30 W=100 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l85 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=VBNI}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l87 sig_type=std_logic lab=DRAINN}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {hides the short input pair from the fold node} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1400 0 0 {name=M31 W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1400 0 0 {name=M31 W=100 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1370 0 1 {name=l89 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=VBNI}
 C {devices/lab_pin.sym} 720 1430 0 1 {name=l91 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=M22 W=720 L=4 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=M22 W=660 L=4 nf=22 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1430 0 1 {name=l93 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l94 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1420 1370 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 1400 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {12 bias units, 120 uA, long and wide for a low gds} 1490 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M23 W=720 L=4 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {22 bias units, 220 uA; long for a low gds, W/L 7.5 for a low gm and less noise} 1490 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M23 W=660 L=4 nf=22 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l97 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=VDD}
@@ -176,18 +176,18 @@ C {devices/lab_pin.sym} 720 1770 0 1 {name=l113 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l114 sig_type=std_logic lab=GNP}
 C {devices/lab_pin.sym} 720 1830 0 1 {name=l115 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} 720 1800 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1800 0 0 {name=M28 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1800 0 0 {name=M28 W=8 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1770 0 1 {name=l117 sig_type=std_logic lab=SINKN}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l118 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 1420 1830 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1800 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {two VBN replica fingers, short to keep the CMFB gate load small} 1490 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M29 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {two VBN replica fingers, 4/2 for a lower gm and flicker than at 4/1} 1490 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M29 W=8 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l121 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2000 0 0 {name=M32 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2000 0 0 {name=M32 W=3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 2030 0 1 {name=l125 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 680 2000 0 0 {name=l126 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 1970 0 1 {name=l127 sig_type=std_logic lab=VDD}
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} -20 3400 0 0 {name=l206 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 20 3370 0 1 {name=l207 sig_type=std_logic lab=SHNR}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {level shift up} 90 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3400 0 0 {name=M39 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3400 0 0 {name=M39 W=3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 3430 0 1 {name=l209 sig_type=std_logic lab=SHNR}
 C {devices/lab_pin.sym} 680 3400 0 0 {name=l210 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 3370 0 1 {name=l211 sig_type=std_logic lab=VDD}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1380 3400 0 0 {name=l214 sig_type=std_logic lab=SINKN}
 C {devices/lab_pin.sym} 1420 3370 0 1 {name=l215 sig_type=std_logic lab=SHNN}
 C {devices/lab_pin.sym} 1420 3400 0 1 {name=l216 sig_type=std_logic lab=VDD}
 T {same level shift as M38} 1490 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=M61 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=M61 W=3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3630 0 1 {name=l217 sig_type=std_logic lab=SHNN}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l218 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 3570 0 1 {name=l219 sig_type=std_logic lab=VDD}
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 20 4030 0 1 {name=l241 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l242 sig_type=std_logic lab=SINKP}
 C {devices/lab_pin.sym} 20 3970 0 1 {name=l243 sig_type=std_logic lab=SHNP}
 C {devices/lab_pin.sym} 20 4000 0 1 {name=l244 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 4000 0 0 {name=M68 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 4000 0 0 {name=M68 W=3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 4030 0 1 {name=l245 sig_type=std_logic lab=SHNP}
 C {devices/lab_pin.sym} 680 4000 0 0 {name=l246 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 3970 0 1 {name=l247 sig_type=std_logic lab=VDD}
@@ -391,3 +391,103 @@ T {100 fF, keeps the sink booster below its mirror pole} 790 4380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 4400 0 0 {name=C6 W=6.9 L=6.9 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1400 4370 0 1 {name=l271 sig_type=std_logic lab=GNP}
 C {devices/lab_pin.sym} 1400 4430 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M80 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=lx800 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=lx801 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=lx802 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=lx803 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M81 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=lx810 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=lx811 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=lx812 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=lx813 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M82 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=lx820 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=lx821 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=lx822 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=lx823 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M83 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 170 0 1 {name=lx830 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=lx831 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=lx832 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 200 0 1 {name=lx833 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 400 0 0 {name=M84 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=lx840 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=lx841 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=lx842 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 400 0 1 {name=lx843 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=M85 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 370 0 1 {name=lx850 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=lx851 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2820 430 0 1 {name=lx852 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 400 0 1 {name=lx853 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=M86 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=lx860 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=lx861 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=lx862 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=lx863 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=M87 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=lx870 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=lx871 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=lx872 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=lx873 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=M88 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=lx880 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=lx881 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=lx882 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=lx883 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 800 0 0 {name=M89 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=lx890 sig_type=std_logic lab=DRAINN}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=lx891 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=lx892 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=lx893 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1000 0 0 {name=M90 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 970 0 1 {name=lx900 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=lx901 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 1030 0 1 {name=lx902 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1000 0 1 {name=lx903 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1000 0 0 {name=M91 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 970 0 1 {name=lx910 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=lx911 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=lx912 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 1000 0 1 {name=lx913 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=M92 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=lx920 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=lx921 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=lx922 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1200 0 1 {name=lx923 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1200 0 0 {name=M93 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=lx930 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=lx931 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=lx932 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 1200 0 1 {name=lx933 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1400 0 0 {name=M94 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1370 0 1 {name=lx940 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2080 1400 0 0 {name=lx941 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 1430 0 1 {name=lx942 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1400 0 1 {name=lx943 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1400 0 0 {name=M95 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1370 0 1 {name=lx950 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2780 1400 0 0 {name=lx951 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 1430 0 1 {name=lx952 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 1400 0 1 {name=lx953 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1600 0 0 {name=M96 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1570 0 1 {name=lx960 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2080 1600 0 0 {name=lx961 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 1630 0 1 {name=lx962 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1600 0 1 {name=lx963 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1600 0 0 {name=M97 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1570 0 1 {name=lx970 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=lx971 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 1630 0 1 {name=lx972 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 1600 0 1 {name=lx973 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1800 0 0 {name=M98 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=lx980 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=lx981 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 1830 0 1 {name=lx982 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1800 0 1 {name=lx983 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1800 0 0 {name=M99 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1770 0 1 {name=lx990 sig_type=std_logic lab=DRAINP}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=lx991 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=lx992 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2820 1800 0 1 {name=lx993 sig_type=std_logic lab=VSS}
