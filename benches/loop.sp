@@ -5,6 +5,11 @@ kaptrim amplifier loop gains and phase margins
 
 .param vdd=1.8 vref=1.2
 
+* Junction gmin of 10 pS: at the default 1 pS Newton fails at ss_cold with the
+* 78-pair feedback chains and ngspice falls back to a transient operating
+* point that has not settled.
+.option gmin=1e-11
+
 * supplies and static phase
 Vdd    vdd   0 {vdd}
 Vref   plate 0 {vref}

@@ -283,8 +283,8 @@ shunt of 1 fS on every node (rshunt) converged, but pulled the filter
 nodes 0.1 V off through their chains, so it was dropped.
 
 The noise and loop benches now run with a junction gmin of 10 pS (the
-default is 1 pS), which converges at every corner. It adds about 10 pA
-into each amplifier input through the reset switches' junctions, moves the
-output common mode by about 8 mV and reads the resolution 1.5 % higher at
-ss_cold with the former 26-pair chains (7.92 aF against 7.80 aF), so the
-estimate errs high.
+default is 1 pS), which converges at every corner. It reads the resolution
+up to 2.2 % higher than the default where both converge (5.40 against
+5.29 aF at ff_hot, 7.08 against 6.96 aF at ss_hot), so the estimate errs
+high, and moves the loops' common-mode levels by up to 10 mV. The phase
+margins do not move.
