@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------------
+# kaptrim_core.tcl  drawn core of the kaptrim channel
+# ----------------------------------------------------------------------------
+
+set pseudores_pairs 26
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+# Coordinates are in um and are rounded to the 5 nm grid before they reach Magic.
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc at {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Wire of a given width from (x1, y1) to (x2, y2), horizontal or vertical
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Via with its metals, centred at (x, y). The lower metal is stretched along
+# dir_low and the upper one along dir_high (h or v) to meet the end enclosure.
+proc via1 {x y {dir_low v} {dir_high v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer dir} [list m1 $dir_low m2 $dir_high] {
+        if {$dir eq "v"} {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        } else {
+            rect $layer [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+proc via2 {x y {dir_low v} {dir_high h}} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    if {$dir_low eq "v"} {
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    } else {
+        rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    }
+    if {$dir_high eq "v"} {
+        rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+    } else {
+        rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    }
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# Tap strip with its contact, local interconnect and first metal
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    set ym [expr {($y1 + $y2) / 2.0}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+}
+
+proc pin {name layer x y} {
+    at $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# The generators always draw at the origin, so each device is drawn in a
+# scratch cell, placed with its origin at (x, y) and flattened into the cell
+# being edited. The scratch cell also takes away the fixed bounding box that
+# the generators leave behind.
+proc place_generated {generator parameters x y} {
+    set target [cellname list self]
+    load kaptrim_scratch -silent
+    $generator $parameters
+    select top cell
+    lassign [box values] llx lly
+    load $target -silent
+    set llx [expr {$x + $llx * 0.005}]
+    set lly [expr {$y + $lly * 0.005}]
+    box values [grid $llx]um [grid $lly]um [grid $llx]um [grid $lly]um
+    set instance [getcell kaptrim_scratch]
+    flatten -doinplace $instance
+    cellname delete kaptrim_scratch
+}
+
+# Draws a MOSFET of the kit's generator centred at (x, y), without a guard
+# ring, and returns where its terminals are: sd holds the x of each
+# source/drain column (left to right, drain first), gates the x of each
+# finger with the side of its poly contact (t or b), and the y of the
+# diffusion edges and of the poly contacts.
+proc mos {kind x y w l nf {topc 1} {botc 1}} {
+    if {$kind eq "n"} {
+        set device sky130_fd_pr__nfet_01v8_lvt
+        set gate_to_polycont 0.275
+    } else {
+        set device sky130_fd_pr__pfet_01v8_lvt
+        set gate_to_polycont 0.32
+    }
+    set parameters [dict merge [sky130::${device}_defaults] \
+        [dict create w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc]]
+    # The generator centres the device's bounding box on the origin, which
+    # moves the gate off it when only one side has poly contacts.
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set contact_reach [expr {$w / 2.0 + $gate_to_polycont + 0.165}]
+    set bare_reach [expr {$w / 2.0 + 0.13}]
+    set reach_top [expr {$topc || $alternate ? $contact_reach : $bare_reach}]
+    set reach_bottom [expr {$botc || $alternate ? $contact_reach : $bare_reach}]
+    set shift [grid [expr {($reach_bottom - $reach_top) / 2.0}]]
+    place_generated sky130::${device}_draw $parameters $x [expr {$y - $shift}]
+
+    set half_length [expr {$l / 2.0}]
+    if {$nf > 1 && $half_length < 0.0925} {set half_length 0.095}
+    set pitch [expr {2.0 * ($half_length + 0.145)}]
+    set sd {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend sd [expr {$x + ($j - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]
+        if {$alternate} {
+            lappend gates $xg [expr {$i % 2 ? "t" : "b"}]
+        } else {
+            if {$topc} {lappend gates $xg t}
+            if {$botc} {lappend gates $xg b}
+        }
+    }
+    set pad [expr {max($l - 0.16, 0.17) + 0.12}]
+    return [dict create sd $sd gates $gates pad $pad pitch $pitch \
+        bottom [expr {$y - $w / 2.0}] top [expr {$y + $w / 2.0}] \
+        gate_bottom [expr {$y - $w / 2.0 - $gate_to_polycont}] \
+        gate_top [expr {$y + $w / 2.0 + $gate_to_polycont}]]
+}
+
+# x of the fingers whose poly contact is on the given side
+proc gates_on {device side} {
+    set found {}
+    foreach {xg where} [dict get $device gates] {
+        if {$where eq $side} {lappend found $xg}
+    }
+    return $found
+}
+
+# First-metal bus along the poly contacts on one side of a device, from x1 to x2
+proc gate_bus {device side x1 x2} {
+    set y [dict get $device gate_[expr {$side eq "t" ? "top" : "bottom"}]]
+    set half [expr {[dict get $device pad] / 2.0}]
+    foreach xg [gates_on $device $side] {
+        set x1 [expr {min($x1, $xg - $half)}]
+        set x2 [expr {max($x2, $xg + $half)}]
+    }
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    return $y
+}
+
+proc sd_x {device j} {
+    return [lindex [dict get $device sd] $j]
+}
+
+proc mim {x y size} {
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $size l $size nx 1 ny 1]]
+    place_generated sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters $x $y
+}
+
+proc start_cell {name} {
+    file delete -force $name.mag
+    load $name -silent
+}
+
+# ----------------------------------------------------------------------------
+# Transmission gate with its own inverter
+# ----------------------------------------------------------------------------
+
+# Ports: A, B and EN on second metal (A on the left spine, B on the right
+# one, EN on a pad left of the nfet), VDD and VSS as first-metal rails.
+set switch_rail_vdd  4.9
+set switch_rail_vss -1.9
+set switch_left     -2.2
+set switch_right     3.3
+
+proc draw_switch {} {
+    global switch_rail_vdd switch_rail_vss switch_left switch_right
+    start_cell kaptrim_switch
+    set yp 2.9
+
+    # devices
+    set nmain [mos n 0 0 2 0.15 2]
+    set pmain [mos p 0 $yp 2 0.35 4 1 0]
+    set ninv  [mos n 2.42 0 0.42 0.15 1 1 0]
+    set pinv  [mos p 2.52 $yp 1 0.35 1 0 1]
+
+    # wells and rails
+    rect nwell $switch_left 1.6 $switch_right 5.3
+    tap n [expr {$switch_left + 0.2}] [expr {$switch_rail_vdd - 0.205}] [expr {$switch_right - 0.2}] [expr {$switch_rail_vdd + 0.205}]
+    tap p $switch_left [expr {$switch_rail_vss - 0.205}] $switch_right [expr {$switch_rail_vss + 0.205}]
+    rect m1 $switch_left [expr {$switch_rail_vdd - 0.24}] $switch_right [expr {$switch_rail_vdd + 0.24}]
+    rect m1 $switch_left [expr {$switch_rail_vss - 0.24}] $switch_right [expr {$switch_rail_vss + 0.24}]
+
+    # A and B combs
+    set ya_p [expr {$yp + 0.5}]
+    set yb_p [expr {$yp - 0.5}]
+    set ya_n -0.5
+    set yb_n 0.5
+    foreach j {0 2 4} {via1 [sd_x $pmain $j] $ya_p v h}
+    foreach j {1 3}   {via1 [sd_x $pmain $j] $yb_p v h}
+    foreach j {0 2}   {via1 [sd_x $nmain $j] $ya_n v h}
+    via1 [sd_x $nmain 1] $yb_n v h
+    set xa -1.79
+    set xb 1.75
+    wire m2 0.26 $xa $ya_p [expr {[sd_x $pmain 4] + 0.05}] $ya_p
+    wire m2 0.26 $xa $ya_n [expr {[sd_x $nmain 2] + 0.05}] $ya_n
+    wire m2 0.26 $xa $ya_n $xa $ya_p
+    wire m2 0.26 [expr {[sd_x $pmain 1] - 0.05}] $yb_p $xb $yb_p
+    wire m2 0.26 [expr {[sd_x $nmain 1] - 0.05}] $yb_n $xb $yb_n
+    wire m2 0.26 $xb $yb_n $xb $yb_p
+
+    # EN to both gate rows of the nfet and to the inverter
+    set xen -0.885
+    set ytop [gate_bus $nmain t $xen 2.565]
+    set ybot [gate_bus $nmain b $xen $xen]
+    rect m1 [expr {$xen - 0.13}] [expr {$ybot - 0.115}] [expr {$xen + 0.13}] [expr {$ytop + 0.115}]
+    rect m1 2.365 [expr {[dict get $ninv gate_top] - 0.115}] 2.565 [expr {[dict get $pinv gate_bottom] + 0.115}]
+    via1 $xen 0.85 v v
+
+    # ENB from the inverter to the pfet gates
+    set xd [sd_x $ninv 0]
+    via1 $xd 0 h v
+    via1 $xd $yp v v
+    wire m2 0.26 $xd 0 $xd $yp
+    set yg [gate_bus $pmain t [sd_x $pmain 0] [expr {$xd + 0.115}]]
+    rect m1 [expr {$xd - 0.115}] [dict get $pinv top] [expr {$xd + 0.115}] [expr {$yg + 0.115}]
+
+    # inverter supplies
+    set xs [sd_x $ninv 1]
+    rect m1 [expr {$xs - 0.115}] $switch_rail_vss [expr {$xs + 0.115}] [dict get $ninv top]
+    set xs [sd_x $pinv 1]
+    rect m1 [expr {$xs - 0.115}] [dict get $pinv bottom] [expr {$xs + 0.115}] $switch_rail_vdd
+
+    pin A   m2 $xa [expr {($ya_n + $ya_p) / 2.0}]
+    pin B   m2 $xb [expr {($yb_n + $yb_p) / 2.0}]
+    pin EN  m2 $xen 0.95
+    pin VDD m1 [expr {$switch_left + 0.05}] $switch_rail_vdd
+    pin VSS m1 [expr {$switch_left + 0.05}] $switch_rail_vss
+    save kaptrim_switch
+}
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+draw_switch
+quit -noprompt
