@@ -178,10 +178,15 @@ proc sd_x {device j} {
     return [lindex [dict get $device sd] $j]
 }
 
+# MIM unit centred on its capacitor at (x, y). The generator adds the bottom
+# plate's contact strip on the right, 1.46 um beyond the plate: from the
+# centre, the top metal square reaches size/2 - 0.195, the bottom plate
+# size/2 + 0.2 (and size/2 + 1.66 to the right), and the bottom plate's
+# fourth-metal strip spans size/2 + 1.16 to size/2 + 1.64.
 proc mim {x y size} {
     set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [dict create w $size l $size nx 1 ny 1]]
-    place_generated sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters $x $y
+    place_generated sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters [expr {$x + 0.73}] $y
 }
 
 proc start_cell {name} {
@@ -267,8 +272,125 @@ proc draw_switch {} {
 }
 
 # ----------------------------------------------------------------------------
+# Feedback capacitor pair
+# ----------------------------------------------------------------------------
+
+# Units in common centroid, A (INP over OUTN) and B (INN over OUTP), with a
+# ring of dummies shorted to their own bottom plates. The dummy net is left
+# for the parent to tie to VSS at its lower left corner. Tops join on fourth
+# metal in the gaps between rows, bottoms on second metal under the rows.
+set cf_unit   4.85
+set cf_pitch_x 7.9
+set cf_pitch_y 6.4
+set cf_pattern {
+    {D D D D D D}
+    {D A B B A D}
+    {D B A A B D}
+    {D D D D D D}
+}
+
+proc draw_feedback_caps {} {
+    global cf_unit cf_pitch_x cf_pitch_y cf_pattern
+    start_cell kaptrim_feedback_caps
+    set half [expr {$cf_unit / 2.0}]
+    set top_reach [expr {$half - 0.195}]
+    set rows [llength $cf_pattern]
+    set columns [llength [lindex $cf_pattern 0]]
+    set x_last [expr {($columns - 1) * $cf_pitch_x}]
+
+    # units
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $cf_pitch_x}]
+            set y [expr {$row * $cf_pitch_y}]
+            mim $x $y $cf_unit
+            if {[lindex $cf_pattern $row $column] eq "D"} {
+                rect m4 [expr {$x + $top_reach - 0.1}] [expr {$y - 1.0}] [expr {$x + $half + 1.2}] [expr {$y + 1.0}]
+            }
+        }
+    }
+
+    # dummy ring on third metal
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[lindex $cf_pattern $row $column] ne "D"} continue
+            set x [expr {$column * $cf_pitch_x}]
+            set y [expr {$row * $cf_pitch_y}]
+            if {$column + 1 < $columns && [lindex $cf_pattern $row [expr {$column + 1}]] eq "D"} {
+                rect m3 [expr {$x + $half + 1.5}] [expr {$y - $half - 0.2}] [expr {$x + $cf_pitch_x - $half}] [expr {$y + $half + 0.2}]
+            }
+            if {$row + 1 < $rows && [lindex $cf_pattern [expr {$row + 1}] $column] eq "D"} {
+                rect m3 [expr {$x - $half - 0.2}] [expr {$y + $half}] [expr {$x + $half + 1.66}] [expr {$y + $cf_pitch_y - $half}]
+            }
+        }
+    }
+
+    # tops: INP in the gaps below and above the active rows, INN between them
+    set x_inp [expr {-$half - 0.6}]
+    set x_inn [expr {$x_last + $half + 2.4}]
+    set y_gap {}
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        lappend y_gap [expr {($row + 0.5) * $cf_pitch_y}]
+    }
+    set stub_half 1.2
+    for {set row 1} {$row < $rows - 1} {incr row} {
+        set y [expr {$row * $cf_pitch_y}]
+        for {set column 1} {$column < $columns - 1} {incr column} {
+            set x [expr {$column * $cf_pitch_x}]
+            set kind [lindex $cf_pattern $row $column]
+            # A tops go to the outer gap of their row, B tops to the middle one
+            if {$kind eq "A"} {set up [expr {$row == 1 ? 0 : 1}]} else {set up [expr {$row == 1 ? 1 : 0}]}
+            set y_line [lindex $y_gap [expr {$row - 1 + $up}]]
+            rect m4 [expr {$x - $stub_half}] $y [expr {$x + $stub_half}] $y_line
+        }
+    }
+    set y_inp_low [lindex $y_gap 0]
+    set y_inn [lindex $y_gap 1]
+    set y_inp_high [lindex $y_gap 2]
+    set x_a_last [expr {($columns - 2) * $cf_pitch_x + $stub_half}]
+    wire m4 0.4 $x_inp $y_inp_low $x_a_last $y_inp_low
+    wire m4 0.4 $x_inp $y_inp_high $x_a_last $y_inp_high
+    wire m4 0.4 $x_inp $y_inp_low $x_inp $y_inp_high
+    wire m4 0.4 [expr {$cf_pitch_x - $stub_half}] $y_inn $x_inn $y_inn
+
+    # bottoms: OUTN (A) and OUTP (B) on second metal
+    set x_outn [expr {-$half - 1.2}]
+    set x_outp [expr {$x_last + $half + 3.0}]
+    for {set row 1} {$row < $rows - 1} {incr row} {
+        set y [expr {$row * $cf_pitch_y}]
+        set y_outn [expr {$y + 1.2}]
+        set y_outp [expr {$y - 1.2}]
+        set xs_outn {}
+        set xs_outp {}
+        for {set column 1} {$column < $columns - 1} {incr column} {
+            set x [expr {$column * $cf_pitch_x + $half + 0.7}]
+            if {[lindex $cf_pattern $row $column] eq "A"} {
+                via2 $x $y_outn h h
+                lappend xs_outn $x
+            } else {
+                via2 $x $y_outp h h
+                lappend xs_outp $x
+            }
+        }
+        wire m2 0.28 $x_outn $y_outn [expr {[lindex $xs_outn end] + 0.05}] $y_outn
+        wire m2 0.28 [expr {[lindex $xs_outp 0] - 0.05}] $y_outp $x_outp $y_outp
+    }
+    set y_row1 $cf_pitch_y
+    set y_row2 [expr {2 * $cf_pitch_y}]
+    wire m2 0.28 $x_outn [expr {$y_row1 + 1.2}] $x_outn [expr {$y_row2 + 1.2}]
+    wire m2 0.28 $x_outp [expr {$y_row1 - 1.2}] $x_outp [expr {$y_row2 - 1.2}]
+
+    pin INP  m4 $x_inp [expr {($y_inp_low + $y_inp_high) / 2.0}]
+    pin INN  m4 $x_inn $y_inn
+    pin OUTN m2 $x_outn [expr {1.5 * $cf_pitch_y + 1.2}]
+    pin OUTP m2 $x_outp [expr {1.5 * $cf_pitch_y - 1.2}]
+    save kaptrim_feedback_caps
+}
+
+# ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
 draw_switch
+draw_feedback_caps
 quit -noprompt
