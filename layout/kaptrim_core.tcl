@@ -71,7 +71,7 @@ proc tap {kind x1 y1 x2 y2} {
     set ym [expr {($y1 + $y2) / 2.0}]
     rect $diff $x1 $y1 $x2 $y2
     rect $cont [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
+    rect li $x1 [expr {$ym - 0.085}] $x2 [expr {$ym + 0.085}]
     rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
 }
 
@@ -248,6 +248,7 @@ proc draw_switch {} {
     rect m1 [expr {$xen - 0.13}] [expr {$ybot - 0.115}] [expr {$xen + 0.13}] [expr {$ytop + 0.115}]
     rect m1 2.365 [expr {[dict get $ninv gate_top] - 0.115}] 2.565 [expr {[dict get $pinv gate_bottom] + 0.115}]
     via1 $xen 0.85 v v
+    rect m2 [expr {$xen - 0.13}] 0.67 [expr {$xen + 0.13}] 1.9
 
     # ENB from the inverter to the pfet gates
     set xd [sd_x $ninv 0]
@@ -269,6 +270,84 @@ proc draw_switch {} {
     pin VDD m1 [expr {$switch_left + 0.05}] $switch_rail_vdd
     pin VSS m1 [expr {$switch_left + 0.05}] $switch_rail_vss
     save kaptrim_switch
+}
+
+# Where a parent lands on the switch's ports with a second via
+set switch_width 5.5
+set switch_ports {A {-1.79 1.5} B {1.75 1.5} EN {-0.885 1.6}}
+
+# Instance of a drawn cell with its origin at (x, y)
+proc place {cell x y {orientation ""}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orientation eq ""} {
+        return [getcell $cell child 0 0]
+    }
+    return [getcell $cell $orientation child 0 0]
+}
+
+# Third-metal drop from (x, y_from) to a fourth-metal bus at y_bus
+proc drop {x y_from y_bus} {
+    if {$y_from != $y_bus} {wire m3 0.3 $x $y_from $x $y_bus}
+    via3 $x $y_bus
+}
+
+# Row of abutted switches from x0, each given as {A B EN} nets, with its
+# ports dropped onto fourth-metal buses (net -> y) that span x1 to x2
+proc switch_row {x0 y0 instances buses x1 x2} {
+    global switch_width switch_ports
+    set x $x0
+    foreach instance $instances {
+        place kaptrim_switch $x $y0
+        foreach port {A B EN} net $instance {
+            lassign [dict get $switch_ports $port] dx dy
+            set xp [expr {$x + $dx}]
+            set yp [expr {$y0 + $dy}]
+            via2 $xp $yp v h
+            drop $xp $yp [dict get $buses $net]
+        }
+        set x [expr {$x + $switch_width}]
+    }
+    dict for {net y} $buses {
+        wire m4 0.4 $x1 $y $x2 $y
+    }
+    return $x
+}
+
+# Buses of the given nets stacked up from y_first
+proc bus_stack {nets y_first {pitch 0.7}} {
+    set buses {}
+    set y $y_first
+    foreach net $nets {
+        dict set buses $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return $buses
+}
+
+proc rails {x1 x2 y_vdd y_vss} {
+    foreach {net y} [list VDD $y_vdd VSS $y_vss] {
+        rect m1 $x1 [expr {$y - 0.24}] [expr {$x1 + 0.1}] [expr {$y + 0.24}]
+        pin $net m1 [expr {$x1 + 0.05}] $y
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Demodulator
+# ----------------------------------------------------------------------------
+
+proc draw_demod {} {
+    global switch_width switch_left switch_rail_vdd switch_rail_vss
+    start_cell kaptrim_demod
+    set nets {INP INN OUTP OUTN P1 P2}
+    set buses [bus_stack $nets -0.9]
+    set x1 [expr {$switch_left}]
+    set x2 [expr {$switch_left + 4 * $switch_width}]
+    switch_row 0 0 {{INP OUTP P1} {INN OUTP P2} {INP OUTN P2} {INN OUTN P1}} $buses $x1 $x2
+    foreach net $nets {
+        pin $net m4 [expr {$x1 + 0.2}] [dict get $buses $net]
+    }
+    rails $x1 $x2 $switch_rail_vdd $switch_rail_vss
+    save kaptrim_demod
 }
 
 # ----------------------------------------------------------------------------
@@ -393,4 +472,5 @@ proc draw_feedback_caps {} {
 
 draw_switch
 draw_feedback_caps
+draw_demod
 quit -noprompt
