@@ -979,6 +979,141 @@ proc draw_feedback_caps {} {
 }
 
 # ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+# The OTA is drawn apart and takes the region reserved here, between the
+# two inputs: INP arrives at its left edge and INN at its right one.
+set ota_region {-90.0 60.0 90.0 200.0}
+
+# Port label with a patch of its metal in the core itself
+proc core_pin {net layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pin $net $layer $x $y
+}
+
+# Third-metal run from a fourth-metal trunk at x_trunk to x, at y
+proc tap_trunk {x_trunk x y} {
+    via3 $x_trunk $y
+    wire m3 0.34 $x_trunk $y $x $y
+}
+
+proc draw_core {} {
+    global ota_region pseudores_pairs switch_width
+    start_cell kaptrim_core
+    lassign $ota_region ox1 oy1 ox2 oy2
+    lassign [pseudores_well $pseudores_pairs] xb yb
+
+    # placement, mirrored about x = 0 where a cell has a twin
+    set y_rp 80.0
+    set x_rp 123.6
+    place kaptrim_pseudores [expr {-$x_rp}] $y_rp h
+    place kaptrim_pseudores $x_rp $y_rp
+    set x_cf -20.65
+    set y_cf 218.0
+    place kaptrim_feedback_caps $x_cf $y_cf
+    set x_reset 40.0
+    set y_reset 220.0
+    place kaptrim_switch [expr {-$x_reset}] $y_reset
+    place kaptrim_switch $x_reset $y_reset h
+    set x_icm -92.3
+    set y_icm 255.0
+    place kaptrim_icmfb $x_icm $y_icm
+    set x_cmfb -19.8
+    set y_cmfb 20.0
+    place kaptrim_cmfb $x_cmfb $y_cmfb
+    set x_demod -75.0
+    set y_demod 5.0
+    place kaptrim_demod $x_demod $y_demod
+    place kaptrim_drive 120.0 5.0
+
+    # inputs: trunks beside the OTA, INP on the left and INN on the right
+    set x_in 103.3
+    set y_ota_in 130.0
+    foreach side {-1 1} {
+        set xt [expr {$side * $x_in}]
+        set xs [expr {$side < 0 ? $ox1 : $ox2}]
+        tap_trunk $xt $xs $y_ota_in
+
+        # pseudo-resistor's A
+        set xa [expr {$side * $x_rp}]
+        set ya [expr {$y_rp + 0.9}]
+        via1 $xa $ya v v
+        via2 $xa $ya v h
+        tap_trunk $xt $xa $ya
+
+        # reset switch's A
+        set xsw [expr {$side * ($x_reset + 1.79)}]
+        set ysw [expr {$y_reset + 2.0}]
+        via2 $xsw $ysw v h
+        tap_trunk $xt $xsw $ysw
+
+        # feedback capacitors' top, on fourth metal into the array
+        set xc [expr {$side * 23.675}]
+        set yc [expr {$side < 0 ? 230.0 : 227.6}]
+        tap_trunk $xt [expr {$side * 27.0}] $yc
+        via3 [expr {$side * 27.0}] $yc
+        wire m4 0.4 [expr {$side * 27.0}] $yc $xc $yc
+    }
+
+    # the hold's INP leaves its bus to the left and INN to the right
+    set y_inp [expr {$y_icm + 6.0}]
+    set y_inn [expr {$y_icm + 6.7}]
+    set y_injn [expr {$y_icm + 45.8}]
+    tap_trunk [expr {-$x_in}] [expr {$x_icm + 13.5}] $y_inp
+    tap_trunk $x_in [expr {$x_icm + 42.8}] $y_inn
+    tap_trunk $x_in [expr {$x_icm + 42.5}] $y_injn
+    via3 [expr {$x_icm + 42.5}] $y_injn
+    wire m4 0.4 [expr {-$x_in}] [expr {$y_rp + 0.9}] [expr {-$x_in}] [expr {$y_icm + 58.4}]
+    wire m4 0.4 $x_in [expr {$y_rp + 0.9}] $x_in $y_injn
+
+    # amplifier outputs: AOUTN on the left, AOUTP on the right
+    set x_out 96.0
+    set y_ota_out 100.0
+    set y_demod_inn [expr {$y_demod - 0.2}]
+    set y_demod_inp [expr {$y_demod - 0.9}]
+    set y_cmfb_outn [expr {$y_cmfb - 1.2}]
+    set y_cmfb_outp [expr {$y_cmfb - 1.9}]
+    foreach side {-1 1} {
+        set xt [expr {$side * $x_out}]
+        set xs [expr {$side < 0 ? $ox1 : $ox2}]
+        set y_low [expr {$side < 0 ? $y_demod_inn : $y_demod_inp}]
+        wire m4 0.6 $xt $y_low $xt 226.0
+        tap_trunk $xt $xs $y_ota_out
+
+        # pseudo-resistor's B
+        set xpb [expr {$side * ($x_rp + $xb)}]
+        set ypb [expr {$y_rp + $yb + 0.9}]
+        via1 $xpb $ypb v v
+        via2 $xpb $ypb v h
+        tap_trunk $xt $xpb $ypb
+
+        # reset switch's B
+        set xsw [expr {$side * ($x_reset - 1.75)}]
+        set ysw [expr {$y_reset + 0.8}]
+        via2 $xsw $ysw v h
+        tap_trunk $xt $xsw $ysw
+
+        # feedback capacitors' bottom, on second metal out of the array
+        set xc [expr {$side * 24.275}]
+        set yc [expr {$side < 0 ? 226.0 : 225.4}]
+        wire m2 0.28 $xc $yc [expr {$side * 27.0}] $yc
+        via2 [expr {$side * 27.0}] $yc v h
+        tap_trunk $xt [expr {$side * 27.0}] $yc
+    }
+    wire m4 0.4 [expr {-$x_out}] $y_demod_inn [expr {$x_demod - 2.2}] $y_demod_inn
+    wire m4 0.4 [expr {$x_demod + 4 * $switch_width - 2.2}] $y_demod_inp $x_out $y_demod_inp
+    wire m4 0.4 [expr {-$x_out}] $y_cmfb_outn [expr {$x_cmfb - 2.2}] $y_cmfb_outn
+    wire m4 0.4 [expr {$x_cmfb + 8 * $switch_width - 2.2}] $y_cmfb_outp $x_out $y_cmfb_outp
+
+    core_pin INP m4 [expr {-$x_in}] 140.0
+    core_pin INN m4 $x_in 140.0
+    core_pin AOUTN m4 [expr {-$x_out}] 60.0
+    core_pin AOUTP m4 $x_out 60.0
+    save kaptrim_core
+}
+
+# ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
@@ -989,4 +1124,6 @@ draw_cmfb
 draw_drive
 draw_pseudores
 draw_icmfb
+draw_core
+gds write kaptrim_core.gds
 quit -noprompt
