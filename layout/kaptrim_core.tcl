@@ -75,10 +75,13 @@ proc tap {kind x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
 }
 
+# Port label; where it sits is kept for the parents
 proc pin {name layer x y} {
+    global pin_at
     at $x $y $x $y
     label $name c $layer
     port make
+    set pin_at([cellname list self],$name) [list $layer $x $y]
 }
 
 # ----------------------------------------------------------------------------
@@ -988,7 +991,7 @@ set ota_region {-90.0 60.0 90.0 200.0}
 
 # Port label with a patch of its metal in the core itself
 proc core_pin {net layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     pin $net $layer $x $y
 }
 
@@ -999,7 +1002,7 @@ proc tap_trunk {x_trunk x y} {
 }
 
 proc draw_core {} {
-    global ota_region pseudores_pairs switch_width
+    global ota_region pseudores_pairs switch_width pin_at
     start_cell kaptrim_core
     lassign $ota_region ox1 oy1 ox2 oy2
     lassign [pseudores_well $pseudores_pairs] xb yb
@@ -1105,6 +1108,23 @@ proc draw_core {} {
     wire m4 0.4 [expr {$x_demod + 4 * $switch_width - 2.2}] $y_demod_inp $x_out $y_demod_inp
     wire m4 0.4 [expr {-$x_out}] $y_cmfb_outn [expr {$x_cmfb - 2.2}] $y_cmfb_outn
     wire m4 0.4 [expr {$x_cmfb + 8 * $switch_width - 2.2}] $y_cmfb_outp $x_out $y_cmfb_outp
+
+    # ports not wired yet, labelled on one cell that has them
+    foreach {net cell x0 y0} [list \
+        VDD kaptrim_drive 120.0 5.0  VSS kaptrim_drive 120.0 5.0  VREF kaptrim_drive 120.0 5.0 \
+        PH kaptrim_drive 120.0 5.0  PHB kaptrim_drive 120.0 5.0 \
+        PLATE1 kaptrim_drive 120.0 5.0  PLATE2 kaptrim_drive 120.0 5.0 \
+        P1 kaptrim_demod $x_demod $y_demod  P2 kaptrim_demod $x_demod $y_demod \
+        OUTP kaptrim_demod $x_demod $y_demod  OUTN kaptrim_demod $x_demod $y_demod \
+        VCM kaptrim_cmfb $x_cmfb $y_cmfb  VBN kaptrim_cmfb $x_cmfb $y_cmfb  CMFB kaptrim_cmfb $x_cmfb $y_cmfb \
+        VBT kaptrim_icmfb $x_icm $y_icm  VBNI kaptrim_icmfb $x_icm $y_icm  VBPC kaptrim_icmfb $x_icm $y_icm \
+        AMP_RESET kaptrim_icmfb $x_icm $y_icm] {
+        set leaf_net [expr {$net eq "AMP_RESET" ? "RESET" : $net}]
+        lassign $pin_at($cell,$leaf_net) layer x y
+        core_pin $net $layer [expr {$x0 + $x}] [expr {$y0 + $y}]
+    }
+    core_pin VBP m4 [expr {$ox1 + 10.0}] [expr {$oy1 - 2.0}]
+    core_pin VBNC m4 [expr {$ox1 + 12.0}] [expr {$oy1 - 2.0}]
 
     core_pin INP m4 [expr {-$x_in}] 140.0
     core_pin INN m4 $x_in 140.0
