@@ -989,9 +989,11 @@ proc draw_feedback_caps {} {
 # two inputs: INP arrives at its left edge and INN at its right one.
 set ota_region {-90.0 60.0 90.0 200.0}
 
-# Port label with a patch of its metal in the core itself
-proc core_pin {net layer x y} {
-    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+# Port label with a patch of its metal in the core itself, small enough to
+# stay inside the wire it marks
+proc core_pin {net layer x y {size 0.1}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     pin $net $layer $x $y
 }
 
@@ -1123,8 +1125,8 @@ proc draw_core {} {
         lassign $pin_at($cell,$leaf_net) layer x y
         core_pin $net $layer [expr {$x0 + $x}] [expr {$y0 + $y}]
     }
-    core_pin VBP m4 [expr {$ox1 + 10.0}] [expr {$oy1 - 2.0}]
-    core_pin VBNC m4 [expr {$ox1 + 12.0}] [expr {$oy1 - 2.0}]
+    core_pin VBP m4 [expr {$ox1 + 10.0}] [expr {$oy1 - 2.0}] 0.6
+    core_pin VBNC m4 [expr {$ox1 + 12.0}] [expr {$oy1 - 2.0}] 0.6
 
     core_pin INP m4 [expr {-$x_in}] 140.0
     core_pin INN m4 $x_in 140.0
