@@ -824,7 +824,6 @@ proc draw_icmfb {} {
         foreach column {0 1 2 3} x $x_columns {
             mim $x $y 11
             set kind [lindex $pattern $row $column]
-            set toward_middle [expr {($kind eq "B") == ($row == 0) ? 1 : -1}]
             set y_line [expr {$kind eq "B" ? 45.8 : ($row == 0 ? 33.2 : 58.4)}]
             rect m4 [expr {$x - 2.0}] $y [expr {$x + 2.0}] $y_line
         }
