@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set pseudores_pairs 78
+set filter_pairs    26
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -576,15 +577,15 @@ proc pseudores_well {k} {
     return [list [expr {$column * $pseudores_column_pitch}] [expr {$row * $pseudores_well_pitch}]]
 }
 
-proc draw_pseudores {} {
-    global pseudores_pairs pseudores_wells_per_column pseudores_well_pitch pseudores_column_pitch
-    start_cell kaptrim_pseudores
+proc draw_pseudores {name pairs} {
+    global pseudores_wells_per_column pseudores_well_pitch pseudores_column_pitch
+    start_cell $name
     set length 11
     set width 0.42
     set finger [expr {$length / 2.0 + 0.145}]
     set reach [expr {2 * $finger}]
     set block 8.5
-    set wells [expr {$pseudores_pairs + 1}]
+    set wells [expr {$pairs + 1}]
     set contacts {polycov 60 viagate 50}
 
     for {set k 0} {$k < $wells} {incr k} {
@@ -625,7 +626,7 @@ proc draw_pseudores {} {
         if {$k == 0} {pin A m1 $x $y_gate}
         if {$k == $wells - 1} {pin B m1 $x $y_gate}
     }
-    save kaptrim_pseudores
+    save $name
 }
 
 # ----------------------------------------------------------------------------
@@ -713,7 +714,7 @@ proc lane {x y_bus y} {
 # half and the pfets' in its upper half. The reset pfets sit in wells of
 # their own. The pseudo-resistors lie to the right, and the capacitors above.
 proc draw_icmfb {} {
-    global stub_x pseudores_pairs
+    global stub_x filter_pairs
     start_cell kaptrim_icmfb
     array unset stub_x
     set y_vss -5.9
@@ -761,7 +762,7 @@ proc draw_icmfb {} {
 
     # lanes east of the buses; their order keeps the horizontal runs apart
     set x_end 43.0
-    set lanes [dict create MIRROR 43.5 RESETB 44.2 RESET 44.9 QUIET 45.6 HOLD 46.3 SERVO 47.0 VCM 47.7]
+    set lanes [dict create MIRROR 43.5 RESETB 44.2 RESET 44.9 HOLD 45.6 QUIET 46.3 SERVO 47.0 VCM 47.7]
     draw_buses $lower $x_end $lanes
     draw_buses $upper $x_end $lanes
     foreach net {MIRROR RESETB RESET} {
@@ -769,14 +770,16 @@ proc draw_icmfb {} {
         via3 [dict get $lanes $net] [dict get $upper $net]
     }
 
-    # pseudo-resistors: HOLD to SERVO, VCM to QUIET
+    # filter pseudo-resistors: HOLD to SERVO, VCM to QUIET, with C1 and C10 above
     set x_hold 61.0
-    set x_quiet [expr {$x_hold + 75.3}]
-    place kaptrim_pseudores $x_hold 0
-    place kaptrim_pseudores $x_quiet 0
-    lassign [pseudores_well $pseudores_pairs] xb yb
+    set x_quiet 98.0
+    place kaptrim_pseudores_filter $x_hold 0
+    place kaptrim_pseudores_filter $x_quiet 0
+    lassign [pseudores_well $filter_pairs] xb yb
     set y_block 0.9
-    set y_high 86.0
+    set y_b [expr {$yb + $y_block}]
+    set y_big 110.0
+    set y_plate [expr {$y_big - 14.0}]
 
     # HOLD: both buses, the pseudo-resistor's A and the bottom plates above
     set x [dict get $lanes HOLD]
@@ -790,29 +793,29 @@ proc draw_icmfb {} {
     # SERVO: both buses, the pseudo-resistor's B and C1
     set x [dict get $lanes SERVO]
     via3 $x [dict get $lower SERVO]
-    lane $x [dict get $upper SERVO] $y_high
-    wire m4 0.4 $x [dict get $lower SERVO] $x $y_high
-    set x_servo [expr {$x_hold + $xb}]
-    wire m4 0.4 $x $y_high $x_servo $y_high
-    wire m4 0.4 $x_servo $y_high $x_servo [expr {$yb + $y_block}]
-    stack $x_servo [expr {$yb + $y_block}]
+    via3 $x [dict get $upper SERVO]
+    wire m4 0.4 $x [dict get $lower SERVO] $x $y_plate
+    stack [expr {$x_hold + $xb}] $y_b
+    wire m4 0.4 [expr {$x_hold + $xb}] $y_b [expr {$x_hold + $xb}] $y_plate
 
-    # QUIET: both buses, the pseudo-resistor's B and C10, round underneath
+    # QUIET: both buses, then under C1 on third metal to the pseudo-resistor's B and C10
     set x [dict get $lanes QUIET]
-    set y_low -3.0
+    set y_quiet 92.0
+    via3 $x [dict get $lower QUIET]
     via3 $x [dict get $upper QUIET]
-    lane $x [dict get $lower QUIET] $y_low
-    wire m4 0.4 $x [dict get $upper QUIET] $x $y_low
-    set x_end_quiet [expr {$x_quiet + $xb}]
-    wire m4 0.4 $x $y_low $x_end_quiet $y_low
-    wire m4 0.4 $x_end_quiet $y_low $x_end_quiet $y_high
-    stack $x_end_quiet [expr {$yb + $y_block}]
+    wire m4 0.4 $x [dict get $lower QUIET] $x $y_quiet
+    via3 $x $y_quiet
+    wire m3 0.34 $x $y_quiet [expr {$x_quiet + $xb}] $y_quiet
+    via3 [expr {$x_quiet + $xb}] $y_quiet
+    stack [expr {$x_quiet + $xb}] $y_b
+    wire m4 0.4 [expr {$x_quiet + $xb}] $y_b [expr {$x_quiet + $xb}] $y_plate
 
-    # VCM: the bus, the pseudo-resistor's A
+    # VCM: the bus, the pseudo-resistor's A, and a stub for the feed from below
     set x [dict get $lanes VCM]
-    lane $x [dict get $upper VCM] 2.5
-    wire m4 0.4 $x 2.5 $x_quiet 2.5
-    wire m4 0.4 $x_quiet 2.5 $x_quiet $y_block
+    set y_vcm 2.5
+    lane $x [dict get $upper VCM] $y_vcm
+    wire m4 0.4 $x $y_vcm [expr {$x_quiet + 2.0}] $y_vcm
+    wire m4 0.4 $x_quiet $y_vcm $x_quiet $y_block
     stack $x_quiet $y_block
 
     # hold capacitors over one bottom plate, INJP and INJN tops in common centroid
@@ -834,17 +837,14 @@ proc draw_icmfb {} {
     wire m4 0.4 [expr {[lindex $x_columns 0] - 2.0}] 45.8 42.5 45.8
 
     # C1 on SERVO and C10 on QUIET, bottoms to VSS over the top
-    set y_big 106.0
-    set y_top 124.0
-    foreach x [list [expr {$x_hold + 24.0}] [expr {$x_quiet + 24.0}]] x_feed [list $x_servo $x_end_quiet] {
+    set y_top [expr {$y_big + 18.0}]
+    foreach x [list $x_hold $x_quiet] {
         mim $x $y_big 31.5
-        wire m4 0.6 $x $y_high $x [expr {$y_big - 10.0}]
-        wire m4 0.4 $x_feed $y_high $x $y_high
         set x_strip [expr {$x + 15.75 + 1.4}]
         wire m4 0.48 $x_strip [expr {$y_big + 10.0}] $x_strip $y_top
     }
     set x_vss -13.0
-    wire m4 0.6 $x_vss $y_top [expr {$x_quiet + 24.0 + 17.15}] $y_top
+    wire m4 0.6 $x_vss $y_top [expr {$x_quiet + 17.15}] $y_top
     wire m4 0.6 $x_vss $y_vss $x_vss $y_top
     rect m1 [expr {$x_vss - 0.3}] [expr {$y_vss - 0.24}] -0.5 [expr {$y_vss + 0.24}]
     stack $x_vss $y_vss
@@ -981,12 +981,472 @@ proc draw_feedback_caps {} {
 }
 
 # ----------------------------------------------------------------------------
-# Core
+# OTA
 # ----------------------------------------------------------------------------
 
-# The OTA is drawn apart and takes the region reserved here, between the
-# two inputs: INP arrives at its left edge and INN at its right one.
-set ota_region {-90.0 60.0 90.0 200.0}
+# Bounding box in um of one layer of the edited cell, or of the whole cell
+proc ota_bbox {{layer ""}} {
+    select top cell
+    if {$layer ne ""} {select area $layer}
+    set bbox [select bbox]
+    select clear
+    return [lmap value $bbox {expr {round($value) / 200.0}}]
+}
+
+# Splits nf fingers into the given number of pieces, as evenly as it goes
+proc ota_split {nf pieces} {
+    set result {}
+    for {set piece 0} {$piece < $pieces} {incr piece} {
+        lappend result [expr {($nf + $piece) / $pieces}]
+    }
+    return [lsort -integer -decreasing $result]
+}
+
+# ----------------------------------------------------------------------------
+# Device cell
+# ----------------------------------------------------------------------------
+
+# Draws one transistor with its guard ring and returns the cell's name. Each
+# terminal ends in a via stack up to a third-metal pad: the drain on the
+# left of the ring, the source on the right, the gate over the poly
+# contacts and the body on the top of the ring. ota_pins holds the pads and
+# the bounding box, in the cell's own um.
+proc ota_device {type w l nf} {
+    global ota_pins
+    set name [string map {. p} [format kaptrim_ota_%s_%g_%g_%d [string index $type 0] $w $l $nf]]
+    if {[info exists ota_pins($name)]} {return $name}
+    file delete -force $name.mag
+    load $name -silent
+    box values 0 0 0 0
+    set device sky130::sky130_fd_pr__${type}_01v8_lvt
+    ${device}_draw [dict merge [${device}_defaults] \
+        [dict create w $w l $l nf $nf topc 1 botc 0 viagt 100]]
+    property FIXED_BBOX ""
+
+    if {$type eq "nfet"} {
+        lassign [ota_bbox ndiffc] cx1 cy1 cx2 cy2
+        lassign [ota_bbox psubdiffcont] tx1 ty1 tx2 ty2
+    } else {
+        lassign [ota_bbox pdiffc] cx1 cy1 cx2 cy2
+        lassign [ota_bbox nsubdiffcont] tx1 ty1 tx2 ty2
+    }
+    lassign [ota_bbox polycont] px1 py1 px2 py2
+    lassign [ota_bbox] bx1 by1 bx2 by2
+    set pitch [expr {($cx2 - $cx1 - 0.17) / $nf}]
+
+    # Gate bar
+    rect m1 [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]
+    set gx [expr {round(($px1 + $px2) * 100.0) / 200.0}]
+    set gy [expr {($py1 + $py2) / 2.0}]
+    set ringy [expr {$ty2 - 0.085}]
+
+    # Source and drain straps
+    if {$nf == 1} {
+        set dy [expr {round(($cy1 + $cy2) * 100.0) / 200.0}]
+        set sy $dy
+    } else {
+        set dy [expr {$cy1 + 0.2}]
+        set sy [expr {$cy2 - 0.4}]
+    }
+    set dx [expr {$bx1 - 0.3}]
+    set sx [expr {$bx2 + 0.3}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx1 + 0.085 + $k * $pitch}]
+        set y [expr {$k % 2 ? $sy : $dy}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+        if {$k % 2} {lappend sources $x} else {lappend drains $x}
+    }
+    rect m2 [expr {$dx - 0.25}] [expr {$dy - 0.2}] [expr {[lindex $drains end] + 0.13}] [expr {$dy + 0.2}]
+    rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$sy - 0.2}] [expr {$sx + 0.25}] [expr {$sy + 0.2}]
+
+    # Pads
+    set pins [dict create G [list $gx $gy] B [list [expr {$gx + 0.8}] $ringy] \
+        D [list $dx $dy] S [list $sx $sy]]
+    dict for {terminal xy} $pins {
+        lassign $xy x y
+        if {$terminal in {G B}} {
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        }
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    dict set pins box [list $bx1 $by1 $bx2 $by2]
+    set ota_pins($name) $pins
+    save $name
+    return $name
+}
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+
+proc draw_ota {} {
+    global ota_pins ota_ports
+    array unset ota_ports
+
+    # Sizes, W in um over all fingers; count is the number of input units a side
+    #   role             type  W     L    nf  count
+    set sizes {
+        input            nfet  12    0.5  2   10
+        tail             nfet  200   1    20  1
+        input_cascode    nfet  60    0.5  6   1
+        fold_source      pfet  720   4    36  1
+        cascode_p        pfet  120   2    12  1
+        cascode_n        nfet  40    1    4   1
+        sink             nfet  8     1    2   1
+        pb_ref_source    pfet  6     4    1   1
+        pb_ref_cascode   pfet  6     2    1   1
+        pb_shift         nfet  8     1    1   1
+        pb_shift_source  nfet  4     4    1   1
+        pb_pair          nfet  4     1    1   1
+        pb_tail          nfet  4     1    1   1
+        pb_load          pfet  4     2    1   1
+        nb_ref_source    nfet  2     1    1   1
+        nb_ref_tail      nfet  1     1    1   1
+        nb_shift         pfet  2     1    1   1
+        nb_shift_source  pfet  6     4    1   1
+        nb_pair          nfet  4     1    1   1
+        nb_tail          nfet  2     1    1   1
+        nb_load          pfet  4     2    1   1
+        booster_cap      mim   6.9   6.9  1   1
+    }
+
+    # Devices
+    #   name  role             D       G      S       B
+    set devices {
+        M21   tail             TAIL    VBT    VSS     VSS
+        M30   input_cascode    FOLDN   VBNI   DRAINN  VSS
+        M31   input_cascode    FOLDP   VBNI   DRAINP  VSS
+        M22   fold_source      FOLDN   VBP    VDD     VDD
+        M23   fold_source      FOLDP   VBP    VDD     VDD
+        M24   cascode_p        OUTN    CGPN   FOLDN   VDD
+        M25   cascode_p        OUTP    GPP    FOLDP   VDD
+        M26   cascode_n        OUTN    CGNN   SINKN   VSS
+        M27   cascode_n        OUTP    GNP    SINKP   VSS
+        M28   sink             SINKN   CMFB   VSS     VSS
+        M29   sink             SINKP   CMFB   VSS     VSS
+        M32   pb_ref_source    REFP    VBP    VDD     VDD
+        M33   pb_ref_cascode   VSS     VBPC   REFP    VDD
+        M34   pb_shift         VDD     REFP   SHPR    VSS
+        M35   pb_shift_source  SHPR    VBT    VSS     VSS
+        M40   pb_shift         VDD     FOLDN  SHPN    VSS
+        M41   pb_shift_source  SHPN    VBT    VSS     VSS
+        M42   pb_pair          MBPN    SHPR   TBPN    VSS
+        M43   pb_pair          GPN     SHPN   TBPN    VSS
+        M44   pb_tail          TBPN    VBT    VSS     VSS
+        M45   pb_load          MBPN    MBPN   VDD     VDD
+        M46   pb_load          GPN     MBPN   VDD     VDD
+        M47   pb_shift         VDD     FOLDP  SHPP    VSS
+        M48   pb_shift_source  SHPP    VBT    VSS     VSS
+        M49   pb_pair          MBPP    SHPR   TBPP    VSS
+        M50   pb_pair          GPP     SHPP   TBPP    VSS
+        M51   pb_tail          TBPP    VBT    VSS     VSS
+        M52   pb_load          MBPP    MBPP   VDD     VDD
+        M53   pb_load          GPP     MBPP   VDD     VDD
+        M36   nb_ref_source    VDD     VBNC   REFN    VSS
+        M37   nb_ref_tail      REFN    VBT    VSS     VSS
+        M38   nb_shift         VSS     REFN   SHNR    VDD
+        M39   nb_shift_source  SHNR    VBP    VDD     VDD
+        M60   nb_shift         VSS     SINKN  SHNN    VDD
+        M61   nb_shift_source  SHNN    VBP    VDD     VDD
+        M62   nb_pair          MBNN    SHNR   TBNN    VSS
+        M63   nb_pair          GNN     SHNN   TBNN    VSS
+        M64   nb_tail          TBNN    VBT    VSS     VSS
+        M65   nb_load          MBNN    MBNN   VDD     VDD
+        M66   nb_load          GNN     MBNN   VDD     VDD
+        M67   nb_shift         VSS     SINKP  SHNP    VDD
+        M68   nb_shift_source  SHNP    VBP    VDD     VDD
+        M69   nb_pair          MBNP    SHNR   TBNP    VSS
+        M70   nb_pair          GNP     SHNP   TBNP    VSS
+        M71   nb_tail          TBNP    VBT    VSS     VSS
+        M72   nb_load          MBNP    MBNP   VDD     VDD
+        M73   nb_load          GNP     MBNP   VDD     VDD
+    }
+
+    # Spines, from left to right on the centre line and from the inside
+    # outwards in the margins (left net, right net)
+    set centre {REFN SHNR VBNC VBNI VBT VSS INP VSS INN VSS VDD VBP VBPC CMFB REFP}
+    set margins {
+        {DRAINN DRAINP} {TAIL TAIL} {FOLDN FOLDP} {SINKN SINKP} {SHNN SHNP}
+        {MBNN MBNP} {MBPN MBPP} {GPN GPP} {GNN GNP} {OUTN OUTP} {CGNN -} {CGPN -}
+    }
+    set bottom {INP INN VBT VBNI VBNC VBP VBPC VSS}
+    set top {OUTN OUTP CMFB GPN CGPN GNN CGNN VDD VSS}
+
+    # Cells, with the tail and the fold sources drawn in pieces
+    set pieces {M21 4 M22 6 M23 6}
+    foreach {role type w l nf count} $sizes {
+        set size($role) [list $type $w $l $nf $count]
+        set finger($role) [expr {round(1000.0 * $w / $nf) / 1000.0}]
+    }
+    foreach {name role d g s b} $devices {
+        lassign $size($role) type w l nf
+        set nets($name) [list D $d G $g S $s B $b]
+        set kind($name) $role
+        if {![dict exists $pieces $name]} {
+            set cell($name) [ota_device $type $finger($role) $l $nf]
+        }
+    }
+    lassign $size(input) type w l nf count
+    for {set unit 0} {$unit < 2 * $count} {incr unit} {
+        set name M[expr {$unit + 1}]
+        if {$unit < $count} {
+            set nets($name) {D DRAINN G INP S TAIL B VSS}
+        } else {
+            set nets($name) {D DRAINP G INN S TAIL B VSS}
+        }
+        set cell($name) [ota_device $type $finger(input) $l $nf]
+    }
+    dict for {device parts} $pieces {
+        set role $kind($device)
+        lassign $size($role) type w l nf
+        set piece 0
+        foreach part [ota_split $nf $parts] {
+            set name $device.[incr piece]
+            set nets($name) $nets($device)
+            set cell($name) [ota_device $type $finger($role) $l $part]
+        }
+    }
+
+    # Floorplan
+    # Rows run from the bottom, each half listed from the centre line outwards,
+    # with the right half mirrored. Every row wires up into its own channel
+    # above it, so the stubs of neighbouring rows never meet. Tracks are listed
+    # from the bottom of the channel, and a pair is a left net and a right net
+    # sharing one track.
+
+    # Input pair as a two-row checkerboard, INP units on even squares
+    set columns [expr {($count + 1) / 2 * 2}]
+    set next(INP) 1
+    set next(INN) [expr {$count + 1}]
+    for {set row 0} {$row < 2} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set side [expr {($row + $column) % 2 ? "INN" : "INP"}]
+            set limit [expr {$side eq "INP" ? $count : 2 * $count}]
+            if {$next($side) <= $limit} {
+                lappend line M$next($side)
+                incr next($side)
+            } else {
+                lappend line -
+            }
+        }
+        set half [expr {$columns / 2}]
+        set left($row) [concat [lreverse [lrange $line 0 $half-1]] M21.[expr {2 * $row + 1}]]
+        set right($row) [concat [lrange $line $half end] M21.[expr {2 * $row + 2}]]
+    }
+    set rows [list \
+        [list nfet $left(0) $right(0) \
+            {{VBT} {TAIL} {DRAINN} {DRAINP} {VSS} {INP} {VSS} {INN} {VSS}}] \
+        [list nfet $left(1) $right(1) \
+            {{VBT} {TAIL} {DRAINP} {DRAINN} {VSS} {INN} {VSS} {INP} {VSS}}] \
+        {nfet {M36 M30 M28 M26 M62 M63 M64} {M37 M31 M29 M27 M69 M70 M71}
+            {{VSS} {VBT} {TBNN TBNP} {SHNN SHNP} {SHNR} {MBNN MBNP} {GNN -} {CGNN GNP}
+             {CMFB} {SINKN SINKP} {OUTN OUTP} {VBNI} {DRAINN DRAINP} {FOLDN FOLDP}
+             {REFN} {VBNC} {VDD}}} \
+        {nfet {M40 M41 M42 M43 M44 M34} {M47 M48 M49 M50 M51 M35}
+            {{VSS} {VBT} {TBPN TBPP} {SHPN SHPP} {SHPR} {MBPN MBPP} {GPN GPP}
+             {FOLDN FOLDP} {REFP} {VDD}}} \
+        {pfet {M60 M61 M38 M32} {M67 M68 M39 M33}
+            {{VSS} {SINKN SINKP} {SHNN SHNP} {SHNR} {REFN} {REFP} {VBPC} {VBP} {VDD}}} \
+        {pfet {M24 M45 M46 M65 M66} {M25 M52 M53 M72 M73}
+            {{FOLDN FOLDP} {OUTN OUTP} {CGPN GPP} {GPN -} {MBPN MBPP} {MBNN MBNP}
+             {GNN GNP} {VDD}}} \
+        {pfet {M22.1 M22.2} {M23.1 M23.2} {{FOLDN FOLDP} {VBP} {VDD}}} \
+        {pfet {M22.3 M22.4} {M23.3 M23.4} {{FOLDN FOLDP} {VBP} {VDD}}} \
+        {pfet {M22.5 M22.6} {M23.5 M23.6} {{FOLDN FOLDP} {VBP} {VDD}}} \
+    ]
+
+    # ------------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------------
+
+    file delete -force kaptrim_ota.mag
+    load kaptrim_ota -silent
+    set spread [expr {([llength $centre] - 1) * 0.4}]
+    set inner [expr {$spread + 0.2 + 0.4 + 0.55}]
+    set outer 0.0
+    set y 1.0
+    set segments {}
+    set stubs {}
+    set pfet_box {}
+    set row 0
+    foreach spec $rows {
+        lassign $spec type left_list right_list tracks
+        set row_top $y
+        foreach side {-1 1} list [list $left_list $right_list] {
+            set edge $inner
+            foreach name $list {
+                if {$name eq "-"} continue
+                set pins $ota_pins($cell($name))
+                lassign [dict get $pins box] bx1 by1 bx2 by2
+                # Left cells as drawn, right cells mirrored
+                set x [expr {$side * ($edge + $bx2)}]
+                set origin_y [expr {$y - $by1}]
+                place $cell($name) $x $origin_y [expr {$side < 0 ? "" : "h"}]
+                set row_top [expr {max($row_top, $origin_y + $by2)}]
+                foreach terminal {D G S B} {
+                    lassign [dict get $pins $terminal] px py
+                    lappend stubs [list [expr {$x - $side * $px}] [expr {$origin_y + $py}] \
+                        [dict get $nets($name) $terminal] $row]
+                }
+                set edge [expr {$edge + $bx2 - $bx1 + 1.1 + 0.4}]
+                if {$type eq "pfet"} {
+                    set pfet_box [concat $pfet_box [list [expr {$x - $side * $bx1}] \
+                        [expr {$origin_y + $by1}] [expr {$x - $side * $bx2}] [expr {$origin_y + $by2}]]]
+                }
+            }
+            set outer [expr {max($outer, $edge - 0.4)}]
+        }
+
+        # Channel above the row
+        set track_y [expr {$row_top + 0.8}]
+        foreach item $tracks {
+            if {[llength $item] == 1} {
+                lappend segments [list $item F $track_y $row]
+            } else {
+                lappend segments [list [lindex $item 0] L $track_y $row] \
+                    [list [lindex $item 1] R $track_y $row]
+            }
+            set track_y [expr {$track_y + 0.8}]
+        }
+        set y [expr {$track_y + 0.6}]
+        incr row
+    }
+
+    # ------------------------------------------------------------------------
+    # Booster capacitors
+    # ------------------------------------------------------------------------
+
+    set cap_name kaptrim_ota_mim
+    file delete -force $cap_name.mag
+    load $cap_name -silent
+    box values 0 0 0 0
+    lassign $size(booster_cap) type w l
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $w l $l]]
+    property FIXED_BBOX ""
+    lassign [ota_bbox] cx1 cy1 cx2 cy2
+    lassign [ota_bbox via3] vx1 vy1 vx2 vy2
+    save $cap_name
+    load kaptrim_ota -silent
+    set cap_y [expr {$y + 1.0 - $cy1}]
+    set cap_centre [expr {$cap_y + ($cy1 + $cy2) / 2.0}]
+    foreach side {-1 1} net {GNN GNP} {
+        set x [expr {$side * ($inner + $cx2)}]
+        place $cap_name $x $cap_y [expr {$side < 0 ? "" : "h"}]
+        set top_plate [expr {$x - $side * ($cx1 + 1.0)}]
+        set bottom_plate [expr {$x - $side * ($vx1 + $vx2) / 2.0}]
+        set cap_side [expr {$side < 0 ? "L" : "R"}]
+        lappend stubs [list $top_plate $cap_centre $net $row] \
+            [list $bottom_plate $cap_centre VSS $row]
+        lappend segments [list $net $cap_side $cap_centre $row] [list VSS $cap_side $cap_centre $row]
+    }
+    set y_top [expr {$cap_y + $cy2 + 1.0}]
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+
+    # Spines
+    set spines {}
+    set index 0
+    foreach net $centre {
+        lappend spines [list $net C [expr {($index - ([llength $centre] - 1) / 2.0) * 0.8}]]
+        incr index
+    }
+    set index 0
+    foreach pair $margins {
+        set x [expr {$outer + 0.6 + 0.8 * $index}]
+        if {[lindex $pair 0] ne "-"} {lappend spines [list [lindex $pair 0] L [expr {-$x}]]}
+        if {[lindex $pair 1] ne "-"} {lappend spines [list [lindex $pair 1] R $x]}
+        incr index
+    }
+
+    # Stubs up to their track in the channel of their own row
+    foreach stub $stubs {
+        lassign $stub x py net stub_row
+        set side [expr {$x < 0 ? "L" : "R"}]
+        set found -1
+        set k 0
+        foreach segment $segments {
+            lassign $segment track_net track_side track_y track_row
+            if {$track_row == $stub_row && $track_net eq $net && $track_side in [list F $side]} {
+                set found $k
+                break
+            }
+            incr k
+        }
+        if {$found < 0} {error "no track for $net in the channel of row $stub_row at x $x"}
+        lappend reach($found) $x
+        if {$py == $track_y} continue
+        rect m3 [expr {$x - 0.2}] [expr {$py - 0.2}] [expr {$x + 0.2}] [expr {$track_y + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$track_y - 0.16}] [expr {$x + 0.16}] [expr {$track_y + 0.16}]
+    }
+
+    # Tracks, with a via down to every spine of their net
+    set k 0
+    foreach segment $segments {
+        lassign $segment net side track_y
+        if {[info exists reach($k)]} {set xs $reach($k)} else {set xs {}}
+        foreach spine $spines {
+            lassign $spine spine_net spine_side x
+            if {$spine_net eq $net && ($spine_side eq "C" || $side in [list F $spine_side])} {
+                lappend xs $x
+                lappend spine_ys($spine) $track_y
+                rect via3 [expr {$x - 0.16}] [expr {$track_y - 0.16}] [expr {$x + 0.16}] [expr {$track_y + 0.16}]
+            }
+        }
+        if {[llength $xs] > 1} {
+            rect m4 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y - 0.2}] \
+                [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y + 0.2}]
+        }
+        incr k
+    }
+
+    foreach spine $spines {
+        lassign $spine net side x
+        if {[info exists spine_ys($spine)]} {set ys $spine_ys($spine)} else {set ys {}}
+        if {![llength $ys] && $net ni $bottom && $net ni $top} continue
+        set y1 [expr {[llength $ys] ? [::tcl::mathfunc::min {*}$ys] - 0.2 : $y_top}]
+        set y2 [expr {[llength $ys] ? [::tcl::mathfunc::max {*}$ys] + 0.2 : 0.0}]
+        if {$net in $bottom} {set y1 0.0}
+        if {$net in $top} {set y2 $y_top}
+        rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        if {$net in $bottom} {
+            rect m3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.4
+            label $net c m3
+            port make
+            lappend ota_ports(bottom,$net) $x
+        }
+        if {$net in $top} {
+            rect m3 [expr {$x - 0.2}] [expr {$y_top - 0.4}] [expr {$x + 0.2}] $y_top
+            label $net c m3
+            port make
+            lappend ota_ports(top,$net) $x
+        }
+    }
+    set ota_ports(height) $y_top
+
+    # One n-well over every pfet row
+    set xs {}
+    set ys {}
+    foreach {x1 y1 x2 y2} $pfet_box {
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    rect nwell [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::min {*}$ys] \
+        [::tcl::mathfunc::max {*}$xs] [::tcl::mathfunc::max {*}$ys]
+    select clear
+    save kaptrim_ota
+}
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
 
 # Port label with a patch of its metal in the core itself, small enough to
 # stay inside the wire it marks
@@ -1002,26 +1462,57 @@ proc tap_trunk {x_trunk x y} {
     wire m3 0.34 $x_trunk $y $x $y
 }
 
+# Run through the given corners, horizontal legs on third metal and
+# vertical ones on fourth, with a via at every corner
+proc route {args} {
+    set corners [expr {[llength $args] / 2}]
+    for {set i 1} {$i < $corners} {incr i} {
+        lassign [lrange $args [expr {2 * $i - 2}] [expr {2 * $i + 1}]] x1 y1 x2 y2
+        if {$y1 == $y2} {
+            wire m3 0.34 $x1 $y1 $x2 $y2
+        } else {
+            wire m4 0.4 $x1 $y1 $x2 $y2
+        }
+        if {$i > 1} {via3 $x1 $y1}
+    }
+}
+
+# y of a leaf's port in the core, for a leaf placed at y0
+proc leaf_y {cell net y0} {
+    global pin_at
+    return [expr {$y0 + [lindex $pin_at($cell,$net) 2]}]
+}
+
+# Third-metal stub from an OTA port square into the core, at the edge y_edge
+# (dir -1 below the cell, 1 above it)
+proc ota_stub {x y_edge dir y} {
+    wire m3 0.4 $x [expr {$y_edge - 0.2 * $dir}] $x $y
+}
+
 proc draw_core {} {
-    global ota_region pseudores_pairs switch_width pin_at
+    global pseudores_pairs switch_width switch_left pin_at ota_ports
     start_cell kaptrim_core
-    lassign $ota_region ox1 oy1 ox2 oy2
     lassign [pseudores_well $pseudores_pairs] xb yb
 
-    # placement, mirrored about x = 0 where a cell has a twin
+    # placement, mirrored about x = 0 where a cell has a twin. The OTA is
+    # flipped, so its inputs face the feedback capacitors and its outputs
+    # face the CMFB and the demodulator.
     set y_rp 80.0
     set x_rp 123.6
     place kaptrim_pseudores [expr {-$x_rp}] $y_rp h
     place kaptrim_pseudores $x_rp $y_rp
+    set y_out 58.0
+    set y_in [expr {$y_out + $ota_ports(height)}]
+    place kaptrim_ota 0 $y_in v
     set x_cf -20.65
-    set y_cf 218.0
+    set y_cf [expr {$y_in + 13.0}]
     place kaptrim_feedback_caps $x_cf $y_cf
     set x_reset 40.0
-    set y_reset 220.0
+    set y_reset [expr {$y_cf + 2.0}]
     place kaptrim_switch [expr {-$x_reset}] $y_reset
     place kaptrim_switch $x_reset $y_reset h
     set x_icm -92.3
-    set y_icm 255.0
+    set y_icm [expr {$y_cf + 34.0}]
     place kaptrim_icmfb $x_icm $y_icm
     set x_cmfb -19.8
     set y_cmfb 20.0
@@ -1029,15 +1520,40 @@ proc draw_core {} {
     set x_demod -75.0
     set y_demod 5.0
     place kaptrim_demod $x_demod $y_demod
-    place kaptrim_drive 120.0 5.0
+    set x_drive 120.0
+    set y_drive 5.0
+    place kaptrim_drive $x_drive $y_drive
+
+    # tracks
+    set x_in     103.3
+    set x_out     96.0
+    set x_inner  102.3
+    set x_outer  104.3
+    set x_vcm    -84.0
+    set x_vdd     84.0
+    set y_vss      0.3
+    set y_lower  [expr {$y_in + 2.8}]
+    set y_input  [expr {$y_in + 3.6}]
+    set y_upper  [expr {$y_in + 4.4}]
+    set y_bias   [expr {$y_in + 5.4}]
+    set y_amp_reset [expr {$y_cf + 24.5}]
+    set y_vdd_line  [expr {$y_cf + 25.5}]
+    set y_vcm_line  [expr {$y_cf + 26.5}]
+    set x_demod_left  [expr {$x_demod + $switch_left}]
+    set x_demod_right [expr {$x_demod_left + 4 * $switch_width}]
+    set x_cmfb_left   [expr {$x_cmfb + $switch_left}]
+    set x_cmfb_right  [expr {$x_cmfb_left + 8 * $switch_width}]
 
     # inputs: trunks beside the OTA, INP on the left and INN on the right
-    set x_in 103.3
-    set y_ota_in 130.0
-    foreach side {-1 1} {
+    foreach side {-1 1} net {INP INN} {
         set xt [expr {$side * $x_in}]
-        set xs [expr {$side < 0 ? $ox1 : $ox2}]
-        tap_trunk $xt $xs $y_ota_in
+        set y_top [expr {$y_icm + ($side < 0 ? 58.4 : 45.8)}]
+        wire m4 0.4 $xt [expr {$y_rp + 0.9}] $xt $y_top
+
+        # OTA input between the lower and upper shields
+        set xp [lindex $ota_ports(bottom,$net) 0]
+        ota_stub $xp $y_in 1 $y_input
+        tap_trunk $xt $xp $y_input
 
         # pseudo-resistor's A
         set xa [expr {$side * $x_rp}]
@@ -1054,36 +1570,115 @@ proc draw_core {} {
 
         # feedback capacitors' top, on fourth metal into the array
         set xc [expr {$side * 23.675}]
-        set yc [expr {$side < 0 ? 230.0 : 227.6}]
+        set yc [expr {$y_cf + ($side < 0 ? 12.0 : 9.6)}]
         tap_trunk $xt [expr {$side * 27.0}] $yc
         via3 [expr {$side * 27.0}] $yc
         wire m4 0.4 [expr {$side * 27.0}] $yc $xc $yc
     }
 
     # the hold's INP leaves its bus to the left and INN to the right
-    set y_inp [expr {$y_icm + 6.0}]
-    set y_inn [expr {$y_icm + 6.7}]
     set y_injn [expr {$y_icm + 45.8}]
-    tap_trunk [expr {-$x_in}] [expr {$x_icm + 13.5}] $y_inp
-    tap_trunk $x_in [expr {$x_icm + 42.8}] $y_inn
+    tap_trunk [expr {-$x_in}] [expr {$x_icm + 13.5}] [leaf_y kaptrim_icmfb INP $y_icm]
+    tap_trunk $x_in [expr {$x_icm + 42.8}] [leaf_y kaptrim_icmfb INN $y_icm]
     tap_trunk $x_in [expr {$x_icm + 42.5}] $y_injn
     via3 [expr {$x_icm + 42.5}] $y_injn
-    wire m4 0.4 [expr {-$x_in}] [expr {$y_rp + 0.9}] [expr {-$x_in}] [expr {$y_icm + 58.4}]
-    wire m4 0.4 $x_in [expr {$y_rp + 0.9}] $x_in $y_injn
+
+    # VSS shields: a line on each side of both input trunks, from the VSS
+    # strap to the hold, and lines below and above the OTA inputs
+    set vss_in [lsort -real $ota_ports(bottom,VSS)]
+    foreach x $vss_in {
+        ota_stub $x $y_in 1 [expr {$x == [lindex $vss_in 1] ? $y_upper : $y_lower}]
+    }
+    wire m3 0.34 [lindex $vss_in 0] $y_lower [expr {-$x_outer}] $y_lower
+    wire m3 0.34 [lindex $vss_in 2] $y_lower $x_outer $y_lower
+    wire m3 0.34 [expr {-$x_outer}] $y_upper $x_outer $y_upper
+    set y_vss_out [expr {$y_out - 5.8}]
+    foreach side {-1 1} {
+        set y_top [expr {$y_icm + ($side < 0 ? 59.0 : 46.6)}]
+        foreach x [list [expr {$side * $x_inner}] [expr {$side * $x_outer}]] {
+            set y_end [expr {$side < 0 && abs($x) < $x_outer ? $y_icm + 32.2 : $y_top}]
+            wire m4 0.4 $x $y_vss $x $y_end
+            foreach y [list $y_vss $y_vss_out $y_lower $y_upper] {via3 $x $y}
+        }
+    }
+    foreach x [list [expr {-$x_inner}] [expr {-$x_outer}]] {via3 $x [expr {$y_icm + 32.2}]}
+    wire m3 0.34 [expr {-$x_inner}] [expr {$y_icm + 32.2}] [expr {-$x_outer}] [expr {$y_icm + 32.2}]
+    wire m4 0.4 $x_inner [expr {$y_icm + 46.6}] $x_outer [expr {$y_icm + 46.6}]
+    rect m4 [expr {$x_icm - 13.0}] [expr {$y_icm - 0.2}] [expr {-$x_outer}] [expr {$y_icm + 0.2}]
+
+    # OTA biases: VBNI, VBT and VBPC up to the hold's buses from below
+    foreach net {VBNI VBT VBPC} k {0 1 2} x_lane {39.9 40.7 41.5} {
+        set xp [lindex $ota_ports(bottom,$net) 0]
+        set y_via [expr {$y_in + 0.45}]
+        ota_stub $xp $y_in 1 [expr {$y_via + 0.1}]
+        via3 $xp $y_via
+        set y [expr {$y_bias + 0.8 * $k}]
+        set xl [expr {$x_icm + $x_lane}]
+        set y_bus [leaf_y kaptrim_icmfb $net $y_icm]
+        route $xp $y_via $xp $y $xl $y $xl $y_bus
+        via3 $xl $y_bus
+        core_pin $net m3 [expr {$xl + 2.0}] $y
+    }
+    foreach net {VBNC VBP} {
+        set xp [lindex $ota_ports(bottom,$net) 0]
+        ota_stub $xp $y_in 1 [expr {$y_in + 0.5}]
+        core_pin $net m3 $xp [expr {$y_in + 0.3}]
+    }
+
+    # OTA outputs down to the AOUTN and AOUTP trunks
+    foreach net {OUTN OUTP} side {-1 1} {
+        set xp [lindex $ota_ports(top,$net) 0]
+        set y_via [expr {$y_out - 0.5}]
+        ota_stub $xp $y_out -1 [expr {$y_via - 0.1}]
+        via3 $xp $y_via
+        route $xp $y_via $xp [expr {$y_out - 4.0}] [expr {$side * $x_out}] [expr {$y_out - 4.0}]
+        via3 [expr {$side * $x_out}] [expr {$y_out - 4.0}]
+    }
+
+    # cascode gates tied to their boosters' outputs
+    foreach {net gate drop} {GNN CGNN 1.5 GPN CGPN 2.3} {
+        set x1 [lindex $ota_ports(top,$net) 0]
+        set x2 [lindex $ota_ports(top,$gate) 0]
+        set y [expr {$y_out - $drop}]
+        ota_stub $x1 $y_out -1 $y
+        ota_stub $x2 $y_out -1 $y
+        wire m3 0.34 $x1 $y $x2 $y
+    }
+
+    # OTA supplies on the output side, VSS to the shields and VDD to its trunk
+    set vss_out [lsort -real $ota_ports(top,VSS)]
+    set y_join [expr {$y_out - 1.0}]
+    foreach x $vss_out {ota_stub $x $y_out -1 $y_join}
+    wire m3 0.4 [lindex $vss_out 0] $y_join [lindex $vss_out end] $y_join
+    set x [lindex $vss_out 1]
+    via3 $x $y_join
+    wire m4 0.4 $x $y_join $x $y_vss_out
+    via3 $x $y_vss_out
+    wire m3 0.34 [expr {-$x_outer}] $y_vss_out $x_outer $y_vss_out
+    set xp [lindex $ota_ports(top,VDD) 0]
+    set y [expr {$y_out - 2.0}]
+    ota_stub $xp $y_out -1 $y
+    wire m3 0.34 $xp $y $x_vdd $y
+    via3 $x_vdd $y
+
+    # CMFB from the OTA round the right end of the CMFB's buses
+    set xp [lindex $ota_ports(top,CMFB) 0]
+    set y_via [expr {$y_out - 0.5}]
+    ota_stub $xp $y_out -1 [expr {$y_via - 0.1}]
+    via3 $xp $y_via
+    set x_lane [expr {$x_cmfb_right + 2.0}]
+    set y_bus [leaf_y kaptrim_cmfb CMFB $y_cmfb]
+    route $xp $y_via $xp [expr {$y_out - 5.0}] $x_lane [expr {$y_out - 5.0}] $x_lane $y_bus
+    wire m4 0.4 $x_cmfb_right $y_bus $x_lane $y_bus
+    core_pin CMFB m4 $x_lane [expr {$y_bus + 8.0}]
 
     # amplifier outputs: AOUTN on the left, AOUTP on the right
-    set x_out 96.0
-    set y_ota_out 100.0
-    set y_demod_inn [expr {$y_demod - 0.2}]
-    set y_demod_inp [expr {$y_demod - 0.9}]
-    set y_cmfb_outn [expr {$y_cmfb - 1.2}]
-    set y_cmfb_outp [expr {$y_cmfb - 1.9}]
+    set y_demod_inn [leaf_y kaptrim_demod INN $y_demod]
+    set y_demod_inp [leaf_y kaptrim_demod INP $y_demod]
     foreach side {-1 1} {
         set xt [expr {$side * $x_out}]
-        set xs [expr {$side < 0 ? $ox1 : $ox2}]
         set y_low [expr {$side < 0 ? $y_demod_inn : $y_demod_inp}]
-        wire m4 0.6 $xt $y_low $xt 226.0
-        tap_trunk $xt $xs $y_ota_out
+        wire m4 0.6 $xt $y_low $xt [expr {$y_cf + 8.0}]
 
         # pseudo-resistor's B
         set xpb [expr {$side * ($x_rp + $xb)}]
@@ -1100,33 +1695,139 @@ proc draw_core {} {
 
         # feedback capacitors' bottom, on second metal out of the array
         set xc [expr {$side * 24.275}]
-        set yc [expr {$side < 0 ? 226.0 : 225.4}]
+        set yc [expr {$y_cf + ($side < 0 ? 8.0 : 7.4)}]
         wire m2 0.28 $xc $yc [expr {$side * 27.0}] $yc
         via2 [expr {$side * 27.0}] $yc v h
         tap_trunk $xt [expr {$side * 27.0}] $yc
     }
-    wire m4 0.4 [expr {-$x_out}] $y_demod_inn [expr {$x_demod - 2.2}] $y_demod_inn
-    wire m4 0.4 [expr {$x_demod + 4 * $switch_width - 2.2}] $y_demod_inp $x_out $y_demod_inp
-    wire m4 0.4 [expr {-$x_out}] $y_cmfb_outn [expr {$x_cmfb - 2.2}] $y_cmfb_outn
-    wire m4 0.4 [expr {$x_cmfb + 8 * $switch_width - 2.2}] $y_cmfb_outp $x_out $y_cmfb_outp
 
-    # ports not wired yet, labelled on one cell that has them
+    # demodulator and CMFB inputs
+    wire m4 0.4 [expr {-$x_out}] $y_demod_inn $x_demod_left $y_demod_inn
+    set x [expr {$x_demod_right + 0.7}]
+    wire m4 0.4 $x_demod_right $y_demod_inp $x $y_demod_inp
+    via3 $x $y_demod_inp
+    tap_trunk $x_out $x $y_demod_inp
+    foreach net {OUTN OUTP} side {-1 1} {
+        set y [leaf_y kaptrim_cmfb $net $y_cmfb]
+        set x_end [expr {$side < 0 ? $x_cmfb_left : $x_cmfb_right}]
+        set x [expr {$x_end + $side * 0.6}]
+        wire m4 0.4 $x_end $y $x $y
+        via3 $x $y
+        tap_trunk [expr {$side * $x_out}] $x $y
+    }
+
+    # P1 and P2 from the demodulator's right end to the CMFB's left end
+    foreach net {P1 P2} x_turn {52.2 53.0} y_run {12.8 12.0} x_rise {24.5 25.3} {
+        set y1 [leaf_y kaptrim_demod $net $y_demod]
+        set y2 [leaf_y kaptrim_cmfb $net $y_cmfb]
+        wire m4 0.4 $x_demod_right $y1 [expr {-$x_turn}] $y1
+        route [expr {-$x_turn}] $y1 [expr {-$x_turn}] $y_run [expr {-$x_rise}] $y_run [expr {-$x_rise}] $y2
+        wire m4 0.4 [expr {-$x_rise}] $y2 $x_cmfb_left $y2
+    }
+
+    # VCM from the CMFB's left end up the left side to the hold's filter
+    set y [leaf_y kaptrim_cmfb VCM $y_cmfb]
+    set x [expr {$x_cmfb_left - 1.1}]
+    wire m4 0.4 $x_cmfb_left $y $x $y
+    via3 $x $y
+    set x_feed [expr {$x_icm + 100.0}]
+    route $x $y $x_vcm $y $x_vcm $y_vcm_line $x_feed $y_vcm_line $x_feed [expr {$y_icm + 2.5}]
+    core_pin VCM m4 $x_vcm [expr {$y + 10.0}]
+
+    # AMP_RESET from the hold's reset bus to both reset switches
+    set x [expr {$x_icm + 42.3}]
+    set y [leaf_y kaptrim_icmfb RESET $y_icm]
+    via3 $x $y
+    set x_en [expr {$x_reset + 0.885}]
+    set y_en [expr {$y_reset + 1.6}]
+    route $x $y $x $y_amp_reset $x_en $y_amp_reset $x_en $y_en
+    via3 [expr {-$x_en}] $y_amp_reset
+    wire m4 0.4 [expr {-$x_en}] $y_amp_reset [expr {-$x_en}] $y_en
+    foreach x [list [expr {-$x_en}] $x_en] {
+        via3 $x $y_en
+        via2 $x $y_en v h
+    }
+    core_pin AMP_RESET m3 0.0 $y_amp_reset
+
+    # VDD: a trunk on the right from the bottom row to the line under the
+    # hold, which feeds a riser on the left
+    set y_row 16.0
+    wire m4 0.4 $x_vdd $y_row $x_vdd $y_vdd_line
+    via3 $x_vdd $y_row
+    via3 $x_vdd $y_vdd_line
+    set x_riser -93.8
+    wire m3 0.34 $x_riser $y_vdd_line $x_vdd $y_vdd_line
+    via3 $x_riser $y_vdd_line
+    set y_hold_vdd [leaf_y kaptrim_icmfb VDD $y_icm]
+    wire m4 0.4 $x_riser [expr {$y_reset + 3.6}] $x_riser $y_hold_vdd
+    rect m1 [expr {$x_riser - 0.3}] [expr {$y_hold_vdd - 0.24}] [expr {$x_icm - 0.4}] [expr {$y_hold_vdd + 0.24}]
+    stack $x_riser $y_hold_vdd
+    core_pin VDD m4 $x_vdd [expr {$y_row + 14.0}]
+
+    # bottom row VDD on third metal: demodulator, CMFB and drive
+    set lx [expr {$x_drive + [lindex $pin_at(kaptrim_drive,VDD) 1] + 0.2}]
+    wire m3 0.34 -60.0 $y_row $lx $y_row
+    foreach x [list -60.0 $lx] y_rail [list [expr {$y_demod + 4.9}] [leaf_y kaptrim_drive VDD $y_drive]] {
+        via1 $x $y_rail v v
+        wire m2 0.26 $x $y_rail $x $y_row
+        via2 $x $y_row v h
+    }
+    set y [expr {$y_cmfb + 4.9}]
+    rect m1 $x_cmfb_right [expr {$y - 0.24}] [expr {$x_cmfb_right + 4.5}] [expr {$y + 0.24}]
+    via1 [expr {$x_cmfb_right + 4.0}] $y v v
+    via2 [expr {$x_cmfb_right + 4.0}] $y v h
+    wire m3 0.34 [expr {$x_cmfb_right + 4.0}] $y $x_vdd $y
+    via3 $x_vdd $y
+
+    # VSS strap under the bottom row: shields, demodulator, drive and CMFB
+    wire m3 0.6 [expr {-$x_outer}] $y_vss 140.5 $y_vss
+    foreach x {-60.0 140.0} y_rail [list [expr {$y_demod - 1.9}] [expr {$y_drive - 1.9}]] {
+        rect m1 [expr {$x - 0.15}] $y_vss [expr {$x + 0.15}] $y_rail
+        via1 $x $y_vss v v
+        via2 $x $y_vss v h
+    }
+    set y [expr {$y_cmfb - 1.9}]
+    rect m1 [expr {$x_cmfb_left - 2.0}] [expr {$y - 0.24}] $x_cmfb_left [expr {$y + 0.24}]
+    via1 [expr {$x_cmfb_left - 1.5}] $y v v
+    via2 [expr {$x_cmfb_left - 1.5}] $y v h
+    route [expr {$x_cmfb_left - 1.5}] $y -30.0 $y -30.0 $y_vss
+    via3 -30.0 $y_vss
+    core_pin VSS m3 0.0 $y_vss
+
+    # reset switches: VSS down to the upper shield, VDD out to the trunk and the riser
+    foreach side {-1 1} x_vdd_tap [list $x_riser $x_vdd] {
+        set x_edge [expr {$side * ($x_reset + 2.2)}]
+        set y [expr {$y_reset - 1.9}]
+        set x [expr {$side * ($x_reset + 4.3)}]
+        wire m1 0.48 $x_edge $y $x $y
+        stack $x $y
+        wire m4 0.4 $x $y $x $y_upper
+        via3 $x $y_upper
+        set y [expr {$y_reset + 4.9}]
+        wire m1 0.48 $x_edge $y $x_vdd_tap $y
+        wire m1 0.3 $x_vdd_tap $y $x_vdd_tap [expr {$y - 1.3}]
+        stack $x_vdd_tap [expr {$y - 1.3}]
+    }
+
+    # feedback capacitors' dummy ring to the upper shield, from its lower left corner
+    set x [expr {$x_cf - 4.0}]
+    set y [expr {$y_cf - 2.0}]
+    rect m3 [expr {$x_cf - 4.4}] [expr {$y - 0.3}] [expr {$x_cf - 2.5}] [expr {$y + 0.3}]
+    via3 $x $y
+    wire m4 0.4 $x $y $x $y_upper
+    via3 $x $y_upper
+
+    # ports that end on a leaf
     foreach {net cell x0 y0} [list \
-        VDD kaptrim_drive 120.0 5.0  VSS kaptrim_drive 120.0 5.0  VREF kaptrim_drive 120.0 5.0 \
-        PH kaptrim_drive 120.0 5.0  PHB kaptrim_drive 120.0 5.0 \
-        PLATE1 kaptrim_drive 120.0 5.0  PLATE2 kaptrim_drive 120.0 5.0 \
+        VREF kaptrim_drive $x_drive $y_drive  PH kaptrim_drive $x_drive $y_drive \
+        PHB kaptrim_drive $x_drive $y_drive  PLATE1 kaptrim_drive $x_drive $y_drive \
+        PLATE2 kaptrim_drive $x_drive $y_drive \
         P1 kaptrim_demod $x_demod $y_demod  P2 kaptrim_demod $x_demod $y_demod \
         OUTP kaptrim_demod $x_demod $y_demod  OUTN kaptrim_demod $x_demod $y_demod \
-        VCM kaptrim_cmfb $x_cmfb $y_cmfb  VBN kaptrim_cmfb $x_cmfb $y_cmfb  CMFB kaptrim_cmfb $x_cmfb $y_cmfb \
-        VBT kaptrim_icmfb $x_icm $y_icm  VBNI kaptrim_icmfb $x_icm $y_icm  VBPC kaptrim_icmfb $x_icm $y_icm \
-        AMP_RESET kaptrim_icmfb $x_icm $y_icm] {
-        set leaf_net [expr {$net eq "AMP_RESET" ? "RESET" : $net}]
-        lassign $pin_at($cell,$leaf_net) layer x y
+        VBN kaptrim_cmfb $x_cmfb $y_cmfb] {
+        lassign $pin_at($cell,$net) layer x y
         core_pin $net $layer [expr {$x0 + $x}] [expr {$y0 + $y}]
     }
-    core_pin VBP m4 [expr {$ox1 + 10.0}] [expr {$oy1 - 2.0}] 0.6
-    core_pin VBNC m4 [expr {$ox1 + 12.0}] [expr {$oy1 - 2.0}] 0.6
-
     core_pin INP m4 [expr {-$x_in}] 140.0
     core_pin INN m4 $x_in 140.0
     core_pin AOUTN m4 [expr {-$x_out}] 60.0
@@ -1143,8 +1844,10 @@ draw_feedback_caps
 draw_demod
 draw_cmfb
 draw_drive
-draw_pseudores
+draw_pseudores kaptrim_pseudores $pseudores_pairs
+draw_pseudores kaptrim_pseudores_filter $filter_pairs
 draw_icmfb
+draw_ota
 draw_core
 gds write kaptrim_core.gds
 quit -noprompt
