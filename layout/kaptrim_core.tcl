@@ -1746,6 +1746,7 @@ proc draw_core {} {
     foreach x [list [expr {-$x_en}] $x_en] {
         via3 $x $y_en
         via2 $x $y_en v h
+        rect m3 [expr {$x - 0.21}] [expr {$y_en - 0.32}] [expr {$x + 0.21}] [expr {$y_en + 0.32}]
     }
     core_pin AMP_RESET m3 0.0 $y_amp_reset
 
