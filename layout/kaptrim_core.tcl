@@ -33,6 +33,21 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
+# Run through the given corners, horizontal legs on third metal and
+# vertical ones on fourth, with a via at every corner
+proc route {args} {
+    set corners [expr {[llength $args] / 2}]
+    for {set i 1} {$i < $corners} {incr i} {
+        lassign [lrange $args [expr {2 * $i - 2}] [expr {2 * $i + 1}]] x1 y1 x2 y2
+        if {$y1 == $y2} {
+            wire m3 0.34 $x1 $y1 $x2 $y2
+        } else {
+            wire m4 0.4 $x1 $y1 $x2 $y2
+        }
+        if {$i > 1} {via3 $x1 $y1}
+    }
+}
+
 # Via with its metals, centred at (x, y). The lower metal is stretched along
 # dir_low and the upper one along dir_high (h or v) to meet the end enclosure.
 proc via1 {x y {dir_low v} {dir_high v}} {
@@ -770,53 +785,53 @@ proc draw_icmfb {} {
         via3 [dict get $lanes $net] [dict get $upper $net]
     }
 
-    # filter pseudo-resistors: HOLD to SERVO, VCM to QUIET, with C1 and C10 above
+    # filter pseudo-resistors: HOLD to SERVO and VCM to QUIET, lifted clear of
+    # the rows where INN and INJN leave to the right
     set x_hold 61.0
     set x_quiet 98.0
-    place kaptrim_pseudores_filter $x_hold 0
-    place kaptrim_pseudores_filter $x_quiet 0
+    set y_filter 49.0
+    place kaptrim_pseudores_filter $x_hold $y_filter
+    place kaptrim_pseudores_filter $x_quiet $y_filter
     lassign [pseudores_well $filter_pairs] xb yb
-    set y_block 0.9
-    set y_b [expr {$yb + $y_block}]
-    set y_big 110.0
-    set y_plate [expr {$y_big - 14.0}]
+    set y_a [expr {$y_filter + 0.9}]
+    set y_b [expr {$y_filter + $yb + 0.9}]
 
-    # HOLD: both buses, the pseudo-resistor's A and the bottom plates above
+    # HOLD: both buses, the bottom plates and the pseudo-resistor's A
     set x [dict get $lanes HOLD]
+    set y [expr {$y_filter - 0.7}]
+    via3 $x [dict get $lower HOLD]
     via3 $x [dict get $upper HOLD]
-    lane $x [dict get $lower HOLD] $y_block
-    wire m4 0.4 $x [dict get $lower HOLD] $x 36.0
-    wire m4 0.4 $x $y_block $x_hold $y_block
-    stack $x_hold $y_block
+    wire m4 0.4 $x [dict get $lower HOLD] $x $y
     wire m4 0.4 $x 36.0 40.9 36.0
+    route $x $y $x_hold $y $x_hold $y_a
+    via3 $x $y
+    stack $x_hold $y_a
 
-    # SERVO: both buses, the pseudo-resistor's B and C1
-    set x [dict get $lanes SERVO]
-    via3 $x [dict get $lower SERVO]
-    via3 $x [dict get $upper SERVO]
-    wire m4 0.4 $x [dict get $lower SERVO] $x $y_plate
-    stack [expr {$x_hold + $xb}] $y_b
-    wire m4 0.4 [expr {$x_hold + $xb}] $y_b [expr {$x_hold + $xb}] $y_plate
-
-    # QUIET: both buses, then under C1 on third metal to the pseudo-resistor's B and C10
-    set x [dict get $lanes QUIET]
-    set y_quiet 92.0
-    via3 $x [dict get $lower QUIET]
-    via3 $x [dict get $upper QUIET]
-    wire m4 0.4 $x [dict get $lower QUIET] $x $y_quiet
-    via3 $x $y_quiet
-    wire m3 0.34 $x $y_quiet [expr {$x_quiet + $xb}] $y_quiet
-    via3 [expr {$x_quiet + $xb}] $y_quiet
-    stack [expr {$x_quiet + $xb}] $y_b
-    wire m4 0.4 [expr {$x_quiet + $xb}] $y_b [expr {$x_quiet + $xb}] $y_plate
-
-    # VCM: the bus, the pseudo-resistor's A, and a stub for the feed from below
+    # VCM: the bus and the pseudo-resistor's A
     set x [dict get $lanes VCM]
-    set y_vcm 2.5
-    lane $x [dict get $upper VCM] $y_vcm
-    wire m4 0.4 $x $y_vcm [expr {$x_quiet + 2.0}] $y_vcm
-    wire m4 0.4 $x_quiet $y_vcm $x_quiet $y_block
-    stack $x_quiet $y_block
+    set y [expr {$y_filter - 1.5}]
+    via3 $x [dict get $upper VCM]
+    wire m4 0.4 $x [dict get $upper VCM] $x $y
+    route $x $y $x_quiet $y $x_quiet $y_a
+    via3 $x $y
+    stack $x_quiet $y_a
+
+    # C1 and C10 to the right, SERVO and QUIET over the top of the pseudo-resistors
+    set x_c1 135.0
+    set x_c10 172.0
+    set y_caps [expr {$y_filter + 70.0}]
+    foreach net {SERVO QUIET} x_cell [list $x_hold $x_quiet] x_cap [list $x_c1 $x_c10] rise {90.5 92.0} {
+        set x [dict get $lanes $net]
+        set y [expr {$y_filter + $rise}]
+        via3 $x [dict get $lower $net]
+        via3 $x [dict get $upper $net]
+        wire m4 0.4 $x [dict get $lower $net] $x $y
+        route $x $y $x_cap $y $x_cap [expr {$y_caps + 10.0}]
+        via3 $x $y
+        stack [expr {$x_cell + $xb}] $y_b
+        wire m4 0.4 [expr {$x_cell + $xb}] $y_b [expr {$x_cell + $xb}] $y
+        via3 [expr {$x_cell + $xb}] $y
+    }
 
     # hold capacitors over one bottom plate, INJP and INJN tops in common centroid
     set pattern {{A B B A} {B A A B}}
@@ -833,18 +848,18 @@ proc draw_icmfb {} {
     }
     wire m4 0.4 -11.0 33.2 [expr {[lindex $x_columns 3] + 2.0}] 33.2
     wire m4 0.4 -11.0 58.4 [expr {[lindex $x_columns 3] + 2.0}] 58.4
-    wire m4 0.4 -11.0 33.2 -11.0 58.4
+    wire m4 0.4 -11.0 32.0 -11.0 58.4
     wire m4 0.4 [expr {[lindex $x_columns 0] - 2.0}] 45.8 42.5 45.8
 
-    # C1 on SERVO and C10 on QUIET, bottoms to VSS over the top
-    set y_top [expr {$y_big + 18.0}]
-    foreach x [list $x_hold $x_quiet] {
-        mim $x $y_big 31.5
+    # C1 and C10, bottoms to VSS over the top
+    set y_top [expr {$y_filter + 94.0}]
+    foreach x [list $x_c1 $x_c10] {
+        mim $x $y_caps 31.5
         set x_strip [expr {$x + 15.75 + 1.4}]
-        wire m4 0.48 $x_strip [expr {$y_big + 10.0}] $x_strip $y_top
+        wire m4 0.48 $x_strip [expr {$y_caps + 10.0}] $x_strip $y_top
     }
     set x_vss -13.0
-    wire m4 0.6 $x_vss $y_top [expr {$x_quiet + 17.15}] $y_top
+    wire m4 0.6 $x_vss $y_top [expr {$x_c10 + 17.15}] $y_top
     wire m4 0.6 $x_vss $y_vss $x_vss $y_top
     rect m1 [expr {$x_vss - 0.3}] [expr {$y_vss - 0.24}] -0.5 [expr {$y_vss + 0.24}]
     stack $x_vss $y_vss
@@ -1462,21 +1477,6 @@ proc tap_trunk {x_trunk x y} {
     wire m3 0.34 $x_trunk $y $x $y
 }
 
-# Run through the given corners, horizontal legs on third metal and
-# vertical ones on fourth, with a via at every corner
-proc route {args} {
-    set corners [expr {[llength $args] / 2}]
-    for {set i 1} {$i < $corners} {incr i} {
-        lassign [lrange $args [expr {2 * $i - 2}] [expr {2 * $i + 1}]] x1 y1 x2 y2
-        if {$y1 == $y2} {
-            wire m3 0.34 $x1 $y1 $x2 $y2
-        } else {
-            wire m4 0.4 $x1 $y1 $x2 $y2
-        }
-        if {$i > 1} {via3 $x1 $y1}
-    }
-}
-
 # y of a leaf's port in the core, for a leaf placed at y0
 proc leaf_y {cell net y0} {
     global pin_at
@@ -1511,8 +1511,8 @@ proc draw_core {} {
     set y_reset [expr {$y_cf + 2.0}]
     place kaptrim_switch [expr {-$x_reset}] $y_reset
     place kaptrim_switch $x_reset $y_reset h
-    set x_icm -92.3
-    set y_icm [expr {$y_cf + 34.0}]
+    set x_icm -21.95
+    set y_icm [expr {$y_cf + 36.0}]
     place kaptrim_icmfb $x_icm $y_icm
     set x_cmfb -19.8
     set y_cmfb 20.0
@@ -1537,8 +1537,9 @@ proc draw_core {} {
     set y_upper  [expr {$y_in + 4.4}]
     set y_bias   [expr {$y_in + 5.4}]
     set y_amp_reset [expr {$y_cf + 24.5}]
-    set y_vdd_line  [expr {$y_cf + 25.5}]
-    set y_vcm_line  [expr {$y_cf + 26.5}]
+    set y_vdd_line  [expr {$y_cf + 25.3}]
+    set y_vcm_line  [expr {$y_cf + 26.1}]
+    set y_bias_line [expr {$y_cf + 26.9}]
     set x_demod_left  [expr {$x_demod + $switch_left}]
     set x_demod_right [expr {$x_demod_left + 4 * $switch_width}]
     set x_cmfb_left   [expr {$x_cmfb + $switch_left}]
@@ -1547,8 +1548,7 @@ proc draw_core {} {
     # inputs: trunks beside the OTA, INP on the left and INN on the right
     foreach side {-1 1} net {INP INN} {
         set xt [expr {$side * $x_in}]
-        set y_top [expr {$y_icm + ($side < 0 ? 58.4 : 45.8)}]
-        wire m4 0.4 $xt [expr {$y_rp + 0.9}] $xt $y_top
+        wire m4 0.4 $xt [expr {$y_rp + 0.9}] $xt [expr {$y_icm + ($side < 0 ? 32.0 : 45.8)}]
 
         # OTA input between the lower and upper shields
         set xp [lindex $ota_ports(bottom,$net) 0]
@@ -1576,10 +1576,15 @@ proc draw_core {} {
         wire m4 0.4 [expr {$side * 27.0}] $yc $xc $yc
     }
 
-    # the hold's INP leaves its bus to the left and INN to the right
+    # The hold is centred so that INP's two exits, from its pair's bus and
+    # from the INJP ring, add up to the same length as INN's two.
+    # INJP leaves its ring below the hold capacitors' bottom plate.
+    set y_injp [expr {$y_icm + 32.0}]
     set y_injn [expr {$y_icm + 45.8}]
     tap_trunk [expr {-$x_in}] [expr {$x_icm + 13.5}] [leaf_y kaptrim_icmfb INP $y_icm]
     tap_trunk $x_in [expr {$x_icm + 42.8}] [leaf_y kaptrim_icmfb INN $y_icm]
+    tap_trunk [expr {-$x_in}] [expr {$x_icm - 11.0}] $y_injp
+    via3 [expr {$x_icm - 11.0}] $y_injp
     tap_trunk $x_in [expr {$x_icm + 42.5}] $y_injn
     via3 [expr {$x_icm + 42.5}] $y_injn
 
@@ -1593,31 +1598,35 @@ proc draw_core {} {
     wire m3 0.34 [lindex $vss_in 2] $y_lower $x_outer $y_lower
     wire m3 0.34 [expr {-$x_outer}] $y_upper $x_outer $y_upper
     set y_vss_out [expr {$y_out - 5.8}]
+    set y_top [expr {$y_icm + 46.6}]
     foreach side {-1 1} {
-        set y_top [expr {$y_icm + ($side < 0 ? 59.0 : 46.6)}]
         foreach x [list [expr {$side * $x_inner}] [expr {$side * $x_outer}]] {
-            set y_end [expr {$side < 0 && abs($x) < $x_outer ? $y_icm + 32.2 : $y_top}]
-            wire m4 0.4 $x $y_vss $x $y_end
+            wire m4 0.4 $x $y_vss $x $y_top
             foreach y [list $y_vss $y_vss_out $y_lower $y_upper] {via3 $x $y}
         }
+        wire m4 0.4 [expr {$side * $x_inner}] $y_top [expr {$side * $x_outer}] $y_top
     }
-    foreach x [list [expr {-$x_inner}] [expr {-$x_outer}]] {via3 $x [expr {$y_icm + 32.2}]}
-    wire m3 0.34 [expr {-$x_inner}] [expr {$y_icm + 32.2}] [expr {-$x_outer}] [expr {$y_icm + 32.2}]
-    wire m4 0.4 $x_inner [expr {$y_icm + 46.6}] $x_outer [expr {$y_icm + 46.6}]
-    rect m4 [expr {$x_icm - 13.0}] [expr {$y_icm - 0.2}] [expr {-$x_outer}] [expr {$y_icm + 0.2}]
 
-    # OTA biases: VBNI, VBT and VBPC up to the hold's buses from below
-    foreach net {VBNI VBT VBPC} k {0 1 2} x_lane {39.9 40.7 41.5} {
+    # the hold's VSS to the left shields, under the INP trunk
+    set x [expr {$x_icm - 13.0}]
+    via3 $x $y_icm
+    wire m3 0.34 $x $y_icm [expr {-$x_outer}] $y_icm
+    foreach x [list [expr {-$x_inner}] [expr {-$x_outer}]] {via3 $x $y_icm}
+
+    # OTA biases: VBNI, VBT and VBPC between the capacitors and the left reset
+    # switch to the line under the hold, and up into its buses
+    foreach net {VBNI VBT VBPC} k {0 1 2} x_rise {-30.0 -29.2 -28.4} x_lane {39.9 40.7 41.5} {
         set xp [lindex $ota_ports(bottom,$net) 0]
         set y_via [expr {$y_in + 0.45}]
         ota_stub $xp $y_in 1 [expr {$y_via + 0.1}]
         via3 $xp $y_via
         set y [expr {$y_bias + 0.8 * $k}]
+        set y_line [expr {$y_bias_line + 0.8 * $k}]
         set xl [expr {$x_icm + $x_lane}]
         set y_bus [leaf_y kaptrim_icmfb $net $y_icm]
-        route $xp $y_via $xp $y $xl $y $xl $y_bus
+        route $xp $y_via $xp $y $x_rise $y $x_rise $y_line $xl $y_line $xl $y_bus
         via3 $xl $y_bus
-        core_pin $net m3 [expr {$xl + 2.0}] $y
+        core_pin $net m3 [expr {$xp - 2.0}] $y
     }
     foreach net {VBNC VBP} {
         set xp [lindex $ota_ports(bottom,$net) 0]
@@ -1730,8 +1739,10 @@ proc draw_core {} {
     set x [expr {$x_cmfb_left - 1.1}]
     wire m4 0.4 $x_cmfb_left $y $x $y
     via3 $x $y
-    set x_feed [expr {$x_icm + 100.0}]
-    route $x $y $x_vcm $y $x_vcm $y_vcm_line $x_feed $y_vcm_line $x_feed [expr {$y_icm + 2.5}]
+    set x_feed [expr {$x_icm + 39.1}]
+    set y_bus [leaf_y kaptrim_icmfb VCM $y_icm]
+    route $x $y $x_vcm $y $x_vcm $y_vcm_line $x_feed $y_vcm_line $x_feed $y_bus
+    via3 $x_feed $y_bus
     core_pin VCM m4 $x_vcm [expr {$y + 10.0}]
 
     # AMP_RESET from the hold's reset bus to both reset switches
@@ -1741,6 +1752,7 @@ proc draw_core {} {
     set x_en [expr {$x_reset + 0.885}]
     set y_en [expr {$y_reset + 1.6}]
     route $x $y $x $y_amp_reset $x_en $y_amp_reset $x_en $y_en
+    wire m3 0.34 [expr {-$x_en}] $y_amp_reset $x $y_amp_reset
     via3 [expr {-$x_en}] $y_amp_reset
     wire m4 0.4 [expr {-$x_en}] $y_amp_reset [expr {-$x_en}] $y_en
     foreach x [list [expr {-$x_en}] $x_en] {
@@ -1751,18 +1763,22 @@ proc draw_core {} {
     core_pin AMP_RESET m3 0.0 $y_amp_reset
 
     # VDD: a trunk on the right from the bottom row to the line under the
-    # hold, which feeds a riser on the left
+    # hold, which feeds the hold from its rail's right end and a riser to the
+    # left reset switch
     set y_row 16.0
     wire m4 0.4 $x_vdd $y_row $x_vdd $y_vdd_line
     via3 $x_vdd $y_row
     via3 $x_vdd $y_vdd_line
-    set x_riser -93.8
+    set x_riser -33.0
     wire m3 0.34 $x_riser $y_vdd_line $x_vdd $y_vdd_line
     via3 $x_riser $y_vdd_line
-    set y_hold_vdd [leaf_y kaptrim_icmfb VDD $y_icm]
-    wire m4 0.4 $x_riser [expr {$y_reset + 3.6}] $x_riser $y_hold_vdd
-    rect m1 [expr {$x_riser - 0.3}] [expr {$y_hold_vdd - 0.24}] [expr {$x_icm - 0.4}] [expr {$y_hold_vdd + 0.24}]
-    stack $x_riser $y_hold_vdd
+    wire m4 0.4 $x_riser [expr {$y_reset + 3.6}] $x_riser $y_vdd_line
+    set x [expr {$x_icm + 38.3}]
+    set y [leaf_y kaptrim_icmfb VDD $y_icm]
+    via3 $x $y_vdd_line
+    wire m4 0.4 $x $y_vdd_line $x $y
+    rect m1 [expr {$x_icm + 28.0}] [expr {$y - 0.24}] [expr {$x + 0.3}] [expr {$y + 0.24}]
+    stack $x $y
     core_pin VDD m4 $x_vdd [expr {$y_row + 14.0}]
 
     # bottom row VDD on third metal: demodulator, CMFB and drive
@@ -1795,8 +1811,8 @@ proc draw_core {} {
     via3 -30.0 $y_vss
     core_pin VSS m3 0.0 $y_vss
 
-    # reset switches: VSS down to the upper shield, VDD out to the trunk and the riser
-    foreach side {-1 1} x_vdd_tap [list $x_riser $x_vdd] {
+    # reset switches: VSS down to the upper shield, VDD to the riser and the trunk
+    foreach side {-1 1} x_vdd_tap [list $x_riser $x_vdd] x_vdd_edge [list [expr {-$x_reset + 3.3}] [expr {$x_reset + 2.2}]] {
         set x_edge [expr {$side * ($x_reset + 2.2)}]
         set y [expr {$y_reset - 1.9}]
         set x [expr {$side * ($x_reset + 4.3)}]
@@ -1805,7 +1821,7 @@ proc draw_core {} {
         wire m4 0.4 $x $y $x $y_upper
         via3 $x $y_upper
         set y [expr {$y_reset + 4.9}]
-        wire m1 0.48 $x_edge $y $x_vdd_tap $y
+        wire m1 0.48 $x_vdd_edge $y $x_vdd_tap $y
         wire m1 0.3 $x_vdd_tap $y $x_vdd_tap [expr {$y - 1.3}]
         stack $x_vdd_tap [expr {$y - 1.3}]
     }
