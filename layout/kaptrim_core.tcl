@@ -735,7 +735,7 @@ proc draw_icmfb {} {
     set y_vss -5.9
     set y_p 26.8
     set y_vdd 31.7
-    set lower [bus_stack {INP INN SERVO QUIET SENSE REFERENCE TAILI VBT HOLD VBNI MIRROR RESETB RESET} 6.0]
+    set lower [bus_stack {SENSE INP VBNI INN REFERENCE SERVO QUIET TAILI VBT HOLD MIRROR RESETB RESET} 6.0]
     set upper [bus_stack {MIRRORTOP HOLDTOP MIRROR VBPC HOLD RESETB RESET SERVO QUIET VCM} 15.4]
 
     # nfet row
@@ -789,7 +789,7 @@ proc draw_icmfb {} {
     # the rows where INN and INJN leave to the right
     set x_hold 61.0
     set x_quiet 98.0
-    set y_filter 49.0
+    set y_filter 53.0
     place kaptrim_pseudores_filter $x_hold $y_filter
     place kaptrim_pseudores_filter $x_quiet $y_filter
     lassign [pseudores_well $filter_pairs] xb yb
@@ -1581,7 +1581,12 @@ proc draw_core {} {
     # INJP leaves its ring below the hold capacitors' bottom plate.
     set y_injp [expr {$y_icm + 32.0}]
     set y_injn [expr {$y_icm + 45.8}]
-    tap_trunk [expr {-$x_in}] [expr {$x_icm + 13.5}] [leaf_y kaptrim_icmfb INP $y_icm]
+    # INP runs over the hold's bus channel on fourth metal, not beside its neighbours
+    set y [leaf_y kaptrim_icmfb INP $y_icm]
+    via3 [expr {$x_icm + 13.5}] $y
+    wire m4 0.4 [expr {$x_icm + 13.5}] $y [expr {$x_icm - 1.0}] $y
+    via3 [expr {$x_icm - 1.0}] $y
+    tap_trunk [expr {-$x_in}] [expr {$x_icm - 1.0}] $y
     tap_trunk $x_in [expr {$x_icm + 42.8}] [leaf_y kaptrim_icmfb INN $y_icm]
     tap_trunk [expr {-$x_in}] [expr {$x_icm - 11.0}] $y_injp
     via3 [expr {$x_icm - 11.0}] $y_injp
