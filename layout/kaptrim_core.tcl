@@ -727,7 +727,8 @@ proc lane {x y_bus y} {
 # top, the mirror and its cascodes in the VDD well above with theirs
 # underneath, and a channel of buses between, the nfets' nets in its lower
 # half and the pfets' in its upper half. The reset pfets sit in wells of
-# their own. The pseudo-resistors lie to the right, and the capacitors above.
+# their own. The hold capacitors lie above, the filter pseudo-resistors to
+# the right and C1 and C10 beyond them.
 proc draw_icmfb {} {
     global stub_x filter_pairs
     start_cell kaptrim_icmfb
@@ -735,6 +736,8 @@ proc draw_icmfb {} {
     set y_vss -5.9
     set y_p 26.8
     set y_vdd 31.7
+    # INP and INN flank VBNI and sit below every net with a lane, so that
+    # their neighbours match and no lane crosses INN on its way out.
     set lower [bus_stack {SENSE INP VBNI INN REFERENCE SERVO QUIET TAILI VBT HOLD MIRROR RESETB RESET} 6.0]
     set upper [bus_stack {MIRRORTOP HOLDTOP MIRROR VBPC HOLD RESETB RESET SERVO QUIET VCM} 15.4]
 
@@ -1525,17 +1528,17 @@ proc draw_core {} {
     place kaptrim_drive $x_drive $y_drive
 
     # tracks
-    set x_in     103.3
-    set x_out     96.0
-    set x_inner  102.3
-    set x_outer  104.3
-    set x_vcm    -84.0
-    set x_vdd     84.0
-    set y_vss      0.3
-    set y_lower  [expr {$y_in + 2.8}]
-    set y_input  [expr {$y_in + 3.6}]
-    set y_upper  [expr {$y_in + 4.4}]
-    set y_bias   [expr {$y_in + 5.4}]
+    set x_in        103.3
+    set x_out        96.0
+    set x_inner     102.3
+    set x_outer     104.3
+    set x_vcm       -84.0
+    set x_vdd        84.0
+    set y_vss         0.3
+    set y_lower     [expr {$y_in + 2.8}]
+    set y_input     [expr {$y_in + 3.6}]
+    set y_upper     [expr {$y_in + 4.4}]
+    set y_bias      [expr {$y_in + 5.4}]
     set y_amp_reset [expr {$y_cf + 24.5}]
     set y_vdd_line  [expr {$y_cf + 25.3}]
     set y_vcm_line  [expr {$y_cf + 26.1}]
@@ -1577,8 +1580,8 @@ proc draw_core {} {
     }
 
     # The hold is centred so that INP's two exits, from its pair's bus and
-    # from the INJP ring, add up to the same length as INN's two.
-    # INJP leaves its ring below the hold capacitors' bottom plate.
+    # from the INJP ring, add up to the same length as INN's two. INJP
+    # leaves its ring below the hold capacitors' bottom plate.
     set y_injp [expr {$y_icm + 32.0}]
     set y_injn [expr {$y_icm + 45.8}]
     # INP runs over the hold's bus channel on fourth metal, not beside its neighbours
@@ -1739,7 +1742,7 @@ proc draw_core {} {
         wire m4 0.4 [expr {-$x_rise}] $y2 $x_cmfb_left $y2
     }
 
-    # VCM from the CMFB's left end up the left side to the hold's filter
+    # VCM from the CMFB's left end up the left side to the hold's VCM bus
     set y [leaf_y kaptrim_cmfb VCM $y_cmfb]
     set x [expr {$x_cmfb_left - 1.1}]
     wire m4 0.4 $x_cmfb_left $y $x $y
