@@ -5,6 +5,11 @@ kaptrim amplifier loop gains and phase margins
 
 .param vdd=1.8 vref=1.2
 
+* Junction gmin of 10 pS: at the default 1 pS Newton fails at ss_cold with the
+* 78-pair feedback chains and ngspice falls back to a transient operating
+* point that has not settled.
+.option gmin=1e-11
+
 * supplies and static phase
 Vdd    vdd   0 {vdd}
 Vref   plate 0 {vref}
@@ -88,6 +93,25 @@ Cwdum  inn   0     60f
 Clp    outp  0 1.8p
 Cln    outn  0 1.8p
 
+* wire loads of the core's leaves, estimated; the leaves carry none, because
+* the extracted core will give them
+Cwfn   xota.foldn  0 15f
+Cwfp   xota.foldp  0 15f
+Cwon   outna       0 20f
+Cwop   outpa       0 20f
+Cwcm   cmfb        0 5f
+Cwhold xicm.hold   0 10f
+Cwe1   xresp.enb   0 1f
+Cwe2   xresn.enb   0 1f
+Cwe3   xcmfb.x1.enb 0 1f
+Cwe4   xcmfb.x2.enb 0 1f
+Cwe5   xcmfb.x3.enb 0 1f
+Cwe6   xcmfb.x4.enb 0 1f
+Cwe7   xcmfb.x5.enb 0 1f
+Cwe8   xcmfb.x6.enb 0 1f
+Cwe9   xcmfb.x7.enb 0 1f
+Cwe10  xcmfb.x8.enb 0 1f
+
 * charge amplifier, opened at the OTA outputs, at the hold's sense gates and
 * at one booster of each kind
 Xbias  vbp vbpc vbnc vbni vbn vbt vdd 0                  kaptrim_bias
@@ -120,6 +144,12 @@ Rdcp   inp outn 1e9
 Rdcn   inn outp 1e9
 Ecm    cmref 0 value = {v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcm))}
 Rcmdc  cmref cmfb 1e10
+
+* Start from the noise bench's guess. Without it the operating point at
+* ss_cold fell back to a transient one for some OTA sizes, because Newton
+* does not settle the pseudo-resistor chains.
+.nodeset v(inp)=0.8 v(inn)=0.8 v(outp)=0.8 v(outn)=0.8 v(vcm)=0.8
++        v(xicm.hold)=0.8 v(xicm.servo)=0.8
 
 .control
 set num_threads=1
