@@ -1108,14 +1108,14 @@ proc draw_ota {} {
     # Sizes, W in um over all fingers; count is the number of input units a side
     #   role             type  W     L    nf  count
     set sizes {
-        input            nfet  12    0.5  2   10
-        tail             nfet  200   1    20  1
-        input_cascode    nfet  60    0.5  6   1
-        fold_source      pfet  720   4    36  1
+        input            nfet  12    0.5  2   20
+        tail             nfet  400   1    40  1
+        input_cascode    nfet  100   0.5  10  1
+        fold_source      pfet  660   4    22  1
         cascode_p        pfet  120   2    12  1
         cascode_n        nfet  40    1    4   1
-        sink             nfet  8     1    2   1
-        pb_ref_source    pfet  6     4    1   1
+        sink             nfet  8     2    2   1
+        pb_ref_source    pfet  3     4    1   1
         pb_ref_cascode   pfet  6     2    1   1
         pb_shift         nfet  8     1    1   1
         pb_shift_source  nfet  4     4    1   1
@@ -1125,7 +1125,7 @@ proc draw_ota {} {
         nb_ref_source    nfet  2     1    1   1
         nb_ref_tail      nfet  1     1    1   1
         nb_shift         pfet  2     1    1   1
-        nb_shift_source  pfet  6     4    1   1
+        nb_shift_source  pfet  3     4    1   1
         nb_pair          nfet  4     1    1   1
         nb_tail          nfet  2     1    1   1
         nb_load          pfet  4     2    1   1
@@ -1194,8 +1194,10 @@ proc draw_ota {} {
     set bottom {INP INN VBT VBNI VBNC VBP VBPC VSS}
     set top {OUTN OUTP CMFB GPN CGPN GNN CGNN VDD VSS}
 
-    # Cells, with the tail and the fold sources drawn in pieces
-    set pieces {M21 4 M22 6 M23 6}
+    # Cells, with the tail and the fold sources drawn in pieces. A fold source
+    # piece has six fingers at most, so that none of its p-diffusion is more
+    # than 15 um from an n-tap (LU.3).
+    set pieces {M21 4 M22 4 M23 4}
     foreach {role type w l nf count} $sizes {
         set size($role) [list $type $w $l $nf $count]
         set finger($role) [expr {round(1000.0 * $w / $nf) / 1000.0}]
@@ -1208,15 +1210,26 @@ proc draw_ota {} {
             set cell($name) [ota_device $type $finger($role) $l $nf]
         }
     }
+
+    # Input units, named as in the schematic
+    #   gate  drain   first  last
+    set units {
+        INP   DRAINN  1      10
+        INP   DRAINN  80     89
+        INN   DRAINP  11     20
+        INN   DRAINP  90     99
+    }
     lassign $size(input) type w l nf count
-    for {set unit 0} {$unit < 2 * $count} {incr unit} {
-        set name M[expr {$unit + 1}]
-        if {$unit < $count} {
-            set nets($name) {D DRAINN G INP S TAIL B VSS}
-        } else {
-            set nets($name) {D DRAINP G INN S TAIL B VSS}
+    set input_cell [ota_device $type $finger(input) $l $nf]
+    foreach {gate drain first last} $units {
+        for {set number $first} {$number <= $last} {incr number} {
+            lappend unit($gate) M$number
+            set nets(M$number) [list D $drain G $gate S TAIL B VSS]
+            set cell(M$number) $input_cell
         }
-        set cell($name) [ota_device $type $finger(input) $l $nf]
+    }
+    if {[llength $unit(INP)] != $count || [llength $unit(INN)] != $count} {
+        error "the input units do not match the count of $count a side"
     }
     dict for {device parts} $pieces {
         set role $kind($device)
@@ -1236,31 +1249,38 @@ proc draw_ota {} {
     # from the bottom of the channel, and a pair is a left net and a right net
     # sharing one track.
 
-    # Input pair as a two-row checkerboard, INP units on even squares
-    set columns [expr {($count + 1) / 2 * 2}]
-    set next(INP) 1
-    set next(INN) [expr {$count + 1}]
-    for {set row 0} {$row < 2} {incr row} {
+    # Tail under the input pair
+    set rows {{nfet {M21.1 M21.3} {M21.2 M21.4} {{VBT} {TAIL} {VSS}}}}
+
+    # Input pair as a two-row checkerboard, INP units on even squares, with a
+    # dummy at both ends of every half row
+    set input_rows 2
+    set columns [expr {2 * $count / $input_rows}]
+    set half [expr {$columns / 2}]
+    set dummies 0
+    for {set row 0} {$row < $input_rows} {incr row} {
         set line {}
         for {set column 0} {$column < $columns} {incr column} {
             set side [expr {($row + $column) % 2 ? "INN" : "INP"}]
-            set limit [expr {$side eq "INP" ? $count : 2 * $count}]
-            if {$next($side) <= $limit} {
-                lappend line M$next($side)
-                incr next($side)
-            } else {
-                lappend line -
-            }
+            set unit($side) [lassign $unit($side) name]
+            lappend line $name
         }
-        set half [expr {$columns / 2}]
-        set left($row) [concat [lreverse [lrange $line 0 $half-1]] M21.[expr {2 * $row + 1}]]
-        set right($row) [concat [lrange $line $half end] M21.[expr {2 * $row + 2}]]
+        foreach end {left_inner left_outer right_inner right_outer} {
+            set name dummy[incr dummies]
+            set nets($name) {D VSS G VSS S VSS B VSS}
+            set cell($name) $input_cell
+            set dummy($end) $name
+        }
+        set left_list [concat $dummy(left_inner) [lreverse [lrange $line 0 $half-1]] $dummy(left_outer)]
+        set right_list [concat $dummy(right_inner) [lrange $line $half end] $dummy(right_outer)]
+        if {$row % 2} {
+            set tracks {{TAIL} {DRAINP} {DRAINN} {VSS} {INN} {VSS} {INP} {VSS}}
+        } else {
+            set tracks {{TAIL} {DRAINN} {DRAINP} {VSS} {INP} {VSS} {INN} {VSS}}
+        }
+        lappend rows [list nfet $left_list $right_list $tracks]
     }
-    set rows [list \
-        [list nfet $left(0) $right(0) \
-            {{VBT} {TAIL} {DRAINN} {DRAINP} {VSS} {INP} {VSS} {INN} {VSS}}] \
-        [list nfet $left(1) $right(1) \
-            {{VBT} {TAIL} {DRAINP} {DRAINN} {VSS} {INN} {VSS} {INP} {VSS}}] \
+    lappend rows \
         {nfet {M36 M30 M28 M26 M62 M63 M64} {M37 M31 M29 M27 M69 M70 M71}
             {{VSS} {VBT} {TBNN TBNP} {SHNN SHNP} {SHNR} {MBNN MBNP} {GNN -} {CGNN GNP}
              {CMFB} {SINKN SINKP} {OUTN OUTP} {VBNI} {DRAINN DRAINP} {FOLDN FOLDP}
@@ -1274,9 +1294,7 @@ proc draw_ota {} {
             {{FOLDN FOLDP} {OUTN OUTP} {CGPN GPP} {GPN -} {MBPN MBPP} {MBNN MBNP}
              {GNN GNP} {VDD}}} \
         {pfet {M22.1 M22.2} {M23.1 M23.2} {{FOLDN FOLDP} {VBP} {VDD}}} \
-        {pfet {M22.3 M22.4} {M23.3 M23.4} {{FOLDN FOLDP} {VBP} {VDD}}} \
-        {pfet {M22.5 M22.6} {M23.5 M23.6} {{FOLDN FOLDP} {VBP} {VDD}}} \
-    ]
+        {pfet {M22.3 M22.4} {M23.3 M23.4} {{FOLDN FOLDP} {VBP} {VDD}}}
 
     # ------------------------------------------------------------------------
     # Placement
@@ -1331,7 +1349,7 @@ proc draw_ota {} {
             }
             set track_y [expr {$track_y + 0.8}]
         }
-        set y [expr {$track_y + 0.6}]
+        set y [expr {$track_y + 0.2}]
         incr row
     }
 
@@ -1363,7 +1381,8 @@ proc draw_ota {} {
             [list $bottom_plate $cap_centre VSS $row]
         lappend segments [list $net $cap_side $cap_centre $row] [list VSS $cap_side $cap_centre $row]
     }
-    set y_top [expr {$cap_y + $cy2 + 1.0}]
+    # The core wires to the top edge at this height
+    set y_top [expr {max($cap_y + $cy2 + 1.0, 210.06)}]
 
     # ------------------------------------------------------------------------
     # Wiring
