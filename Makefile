@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .PHONY: all netlists rtl layout logic flow demo test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists

@@ -90,6 +90,9 @@ Xu63   inp   0     sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1 m=1
 Xdummy inn   0     kaptrim_dummy
 Cwmem  inp   0     60f
 Cwdum  inn   0     60f
+* wiring across each Cf, taken from the extracted core
+Cwcfp  inp   outn  18f
+Cwcfn  inn   outp  18f
 Clp    outp  0 1.8p
 Cln    outn  0 1.8p
 

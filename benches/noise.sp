@@ -78,6 +78,10 @@ Cw_enb_d2    xdemod.x2.enb     0  1f
 Cw_enb_d3    xdemod.x3.enb     0  1f
 Cw_enb_d4    xdemod.x4.enb     0  1f
 
+* wiring across each Cf, taken from the extracted core
+Cw_cf_p      membrane aoutn    18f
+Cw_cf_n      dummy    aoutp    18f
+
 * outside the core, as in the channel
 Cw_membrane  membrane          0  60f
 Cw_dummy     dummy             0  60f

@@ -891,7 +891,7 @@ proc draw_icmfb {} {
 # for the parent to tie to VSS at its lower left corner. Tops join on fourth
 # metal in the gaps between rows, bottoms on second metal under the rows. The
 # middle gap is cf_spread taller than the others, for a line of each input.
-set cf_unit    4.85
+set cf_unit    4.62
 set cf_pitch_x 7.9
 set cf_pitch_y 6.4
 set cf_spread  0.8
