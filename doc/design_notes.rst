@@ -288,3 +288,52 @@ up to 2.2 % higher than the default where both converge (5.40 against
 5.29 aF at ff_hot, 7.08 against 6.96 aF at ss_hot), so the estimate errs
 high, and moves the loops' common-mode levels by up to 10 mV. The phase
 margins do not move.
+
+25 Feedback capacitance of the drawn core
+=========================================
+
+The core bench measured 218.6 fF on the first extracted core against 200 fF.
+The kit's MIM model holds area alone, while the extraction adds the fringe
+of each unit's top plate to its own bottom plate (11.3 fF between INP and
+OUTN in the pair alone) and the wiring between each input and its own
+output (7 fF more). The units are now 4.62 um, so the drawn pair with its
+wiring reads 200.3 fF at tt on the extracted core, and 181 fF on the leaf
+schematic alone.
+
+The gain rows used to take Cf at the corner from a spare copy of the leaf.
+That copy would now read 181 fF, and it would hide a wrongly sized pair in
+any case, so the benches take Cf's design value at the corner from four
+50 fF kit units of their own.
+
+26 Settling on the extracted core at 85 C
+=========================================
+
+On the extracted core the settling figure at a +1.8 pF baseline reads
+0.97 % at fs_hot and 0.33 % at ff_hot, against 0.068 % and 0.026 % on the
+schematics, and the gain error -2.4 % and -1.6 %. The tt and 85 C slow
+corners and ss_cold are unaffected. The amplifier output drifts by about
+0.57 mV/us in the same direction in both half periods, a constant
+differential current of about 110 pA into the inputs, and the input CM
+hold's HOLD node ramps down by about 1 mV/us throughout, while on the
+schematic it rests. HOLD sits 50 to 60 mV above SERVO after the final
+release, and SERVO follows it through the 20 ms filter. The cause of the
+ramp and of its conversion to a differential current on the extracted core
+was not found in this round; a 2.45 fF imbalance between HOLD and the two
+inputs, as extracted, added to the schematic gave no drift. The settling
+row stands on the pending list with these figures.
+
+27 Input CM hold after an overload at ss_cold
+=============================================
+
+At ss_cold the sign trial at a +1.8 pF baseline drives the amplifier into
+its rails for one half period. On the schematic with the noise-sized OTA
+and bias, the input CM hold's HOLD node then falls to about 0.26 V and stays
+there: the output common mode settles 60 to 70 mV above VCM after the
+overload, the hold's sense devices on INP and INN then outweigh its
+reference devices, and its pfet reset switch cannot pull SERVO down to HOLD
+at such levels. The hold no longer removes the imbalance of the input
+capacitances, and the gain error reads +2.95 % against +0.08 % before the
+resize (both within the 4 % row). Longer sense devices (2/2 against 4/1)
+and an nfet beside the reset switch did not release it within the run. On
+the extracted core the gain error at ss_cold is +1.0 %. The pending list
+holds it.

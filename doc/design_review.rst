@@ -155,7 +155,10 @@ and their covering tests or runs are listed below.
      - fs_hot is a corner of every row. The feedback pseudo-resistors are
        78 pairs at W/L 0.42/11, 30 GOhm a side at fs_hot (design note 22).
      - Every row at fs_hot in CI: settling, gain, function and residual on
-       the channel bench.
+       the channel bench. On the schematics the settling figure at fs_hot
+       is 0.068 %. On the extracted core it is 0.97 % at fs_hot and 0.33 %
+       at ff_hot (design note 26), and the settling row is on the pending
+       list.
    * - FC2
      - The settling figure skipped the zero-signal edges, where droop is
        largest as a share of the step (0.185 % at fs_hot).
@@ -169,9 +172,12 @@ and their covering tests or runs are listed below.
      - The gain rows are normalised to a spare feedback pair, so a pair
        sized at 150 fF reads no error.
      - medium
-     - A row of the project's own holds the measured Cf at tt.
-     - Row feedback_capacitance (channel bench, 198 to 202 fF at tt) and
-       row core_feedback_capacitance on the drawn core (core bench).
+     - The gain rows take Cf's design value at the corner from four 50 fF
+       kit units in the bench, apart from the drawn pair, and a row holds
+       the drawn pair at tt (design note 25).
+     - Row core_feedback_capacitance on the extracted core (core bench, 198
+       to 202 fF at tt, 200.3 fF); gain and function rows at every
+       corner.
    * - FC4
      - Parent netlists carried copies of their children, which could stand
        in for a drawn child's extraction.
@@ -187,8 +193,9 @@ and their covering tests or runs are listed below.
      - medium
      - Noise contributors taken at the worst corner, and the amplifier
        sized for 8 aF or less at every corner with 1.0 mW or less at tt.
-     - Resolution row (noise bench) at every corner, with the breakdown
-       recorded in section 4.
+     - Resolution row and the project's rows resolution_margin (8 aF at
+       every corner) and power_budget (1.0 mW at tt); the breakdown and
+       the attempt at 5 aF are recorded in section 4.
    * - FC6
      - No leakage budget for the MEMBRANE pin.
      - medium
@@ -301,3 +308,132 @@ table is that of the folded cascode before its cascodes were gain-boosted,
 and fell to 65 dB at ff with 1.7 V. The gain-boosted OTA (commit c7bce2c, with the
 OTA gain bench's output servo) gives 109.3, 96.0, 110.3
 and 113.2 dB at the four crossings, in the order of the table.
+
+Noise contributors (FC5)
+------------------------
+
+The per-device noise summary of ngspice was read at ss_hot, the worst
+corner, on the schematics. The table gives each group's share of the
+folded output noise before and after the amplifier was sized for noise.
+The first harmonic carries 81 % of the fold weight and the noise is mostly
+thermal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (557 nV)
+     - After (404 nV)
+   * - input pair
+     - 57.1 %
+     - 58.1 %
+   * - top PMOS sources
+     - 18.5 %
+     - 14.1 %
+   * - sinks
+     - 12.2 %
+     - 5.0 %
+   * - input CM hold
+     - 10.8 %
+     - 19.9 %
+   * - boosters, drive, DAC and bias
+     - 1.4 %
+     - 2.9 %
+
+The input pair now carries 200 uA a side in 20 instances of 12/0.5, the top
+PMOS sources are 22 units of 30/4 and the sinks 8/2. The resolution is 4.86,
+5.81, 7.08, 5.40 and 5.34 aF at tt, ss_cold, ss_hot, ff_hot and fs_hot
+(commit 839a6b7, gmin of 10 pS), and the channel takes 0.937 mW at tt.
+
+One attempt was made at the 5 aF stretch row. With 40 instances a side at
+400 uA a side the estimate was 5.50 aF at ss_hot and 3.61 aF at tt, for
+about 1.66 mW by hand (the channel was not run). Two things limit it: the
+pair's thermal noise falls only as 1/I, so every step costs power past the
+1.3 mW bound, and the input CM hold's own noise, which does not scale with
+the amplifier, is already 38 % of the 5 aF budget at ss_hot.
+
+Crossings on the final schematics (FC8)
+---------------------------------------
+
+Each block's shortest bench, the loop bench and the noise bench were run at
+five crossings on the schematics of commit 839a6b7: sf_cold (sf, 1.7 V,
+-20 C), fs_cold (fs, 1.7 V, -20 C), ff_lowv_hot (ff, 1.7 V, 85 C),
+ss_passlow (ss, 1.7 V, -20 C, low resistors and capacitors) and
+ff_passhigh (ff, 1.9 V, 85 C, high resistors and capacitors). The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_cold
+     - fs_cold
+     - ff_lowv_hot
+     - ss_passlow
+     - ff_passhigh
+   * - switch on-resistance, kOhm
+     - 1.67
+     - 1.30
+     - 1.02
+     - 2.18
+     - 0.82
+   * - TRIM_CLK edge to drive edge, ns
+     - 32.9
+     - 33.2
+     - 37.0
+     - 28.0
+     - 46.5
+   * - CLK to rising TRIM_CLK, ns
+     - 25.9
+     - 20.9
+     - 22.9
+     - 17.9
+     - 29.2
+   * - comparator decision, ns
+     - 10.83
+     - 1.12
+     - 0.87
+     - 6.05
+     - 0.66
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - plate settling, ns
+     - 4.64
+     - 3.32
+     - 3.77
+     - 4.48
+     - 3.75
+   * - bias start-up ratio, 10 us, 1 ms and 10 ms ramps
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - OTA gain over the swing, dB
+     - 108.4
+     - 107.4
+     - 93.9
+     - 109.0
+     - 113.0
+   * - least phase margin, deg
+     - 73.4
+     - 71.3
+     - 68.9
+     - 71.2
+     - 70.4
+   * - resolution, aF
+     - 4.53
+     - 4.44
+     - 5.43
+     - 4.48
+     - 6.97
+
+Every block works at the crossings. The comparator's decision at sf_cold,
+10.83 ns, misses its 10 ns bound (it was 9.15 ns in the earlier record);
+TRIM_CLK registers DECIDE 25.9 ns after the strobe there, so the trim keeps
+its order, and the case stands on the pending list.
+

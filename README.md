@@ -105,8 +105,13 @@ figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. While rows stay on the pending list the verdict is SIGNOFF OPEN.
 
 The locked limits of the specification are copied unchanged into
-`signoff/kaptrim.limits.toml`. `signoff/kaptrim.toml` includes them and adds
-the cells, benches, rows of the project's own and the planted faults.
+`signoff/kaptrim.limits.toml` and `signoff/kaptrim_core.limits.toml`.
+`signoff/kaptrim.toml` includes the first and adds the cells, benches, rows
+of the project's own and the planted circuit and logic faults; the core is
+listed with its layout, so every row that instantiates it simulates its
+extraction. `signoff/kaptrim_core.toml` holds the drawn core to zero DRC
+errors, an LVS match and a capacitance extraction, with one row on the core
+alone and the planted layout fault.
 
 ## 3 Commands
 
@@ -116,6 +121,7 @@ the cells, benches, rows of the project's own and the planted faults.
 | `make test` | builds the leaf netlists and the trim logic from source, runs the tests of the measurement scripts, and runs `signoff run` on each configuration in `signoff/` |
 | `make logic` | runs the trim logic's self-checking testbench and its reset test in Icarus |
 | `make flow` | takes the trim logic through the stock OpenROAD flow and prints its slack and violations |
+| `make layout` | draws the core with `layout/kaptrim_core.tcl` in Magic and writes `build/layout/kaptrim_core.gds` |
 
 CI runs `.ci/run`, which installs the Python packages that the scripts use
 (`pytest`, `numpy`), calls `make test` and prints the pending list.
@@ -125,7 +131,8 @@ CI runs `.ci/run`, which installs the Python packages that the scripts use
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
-| `spice/` | the charge amplifier and the channel, hand-written SPICE above the leaves |
+| `spice/` | the amplifier, the drawn core and the channel, hand-written SPICE above the leaves |
+| `layout/` | the Magic Tcl script of the drawn core |
 | `rtl/` | the trim logic and its d_cosim wrapper |
 | `tb/` | the trim logic's testbenches |
 | `benches/` | ngspice benches and their measurement scripts |
