@@ -184,10 +184,12 @@ and their covering tests or runs are listed below.
      - medium
      - Each xschem netlist keeps its top cell only, and the core's SPICE
        references its leaves (design note 23).
-     - No parent netlist in build/xschem holds a child's body. Runs of
-       benches that reach one listed leaf through two listed cells still
-       log a redefinition of identical text written by the tool, which the
-       pending list holds.
+     - No parent netlist in build/xschem holds a child's body
+       (tests/test_netlists.py). The channel, offset and release runs of the
+       CI run of fadb818 log no redefinition. The clock generator, noise and
+       loop benches, which reach one listed leaf through two listed cells,
+       still log a redefinition of identical text written by the tool,
+       which the pending list holds.
    * - FC5
      - The resolution row had 4 % margin on a schematic estimate.
      - medium

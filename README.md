@@ -10,7 +10,8 @@ feedback capacitors turns the remaining charge into a square wave, and a
 demodulation chopper rectifies it, so the settled output is VREF·ΔC/(2·Cf),
 0.24 V for 80 fF. A StrongARM comparator on the demodulated output lets a
 successive-approximation search in SystemVerilog set the DAC's sign and six
-bits in production.
+bits in production. The amplifier with its CMFB, the demodulator and the
+plate drive form the drawn core, kaptrim_core, laid out in Magic.
 
 ```
  CLK ─► kaptrim_clockgen ─► STROBE ─────────────────────────────► kaptrim_comparator ─► DECIDE
@@ -18,82 +19,109 @@ bits in production.
                          ─► PH/PHB ─► kaptrim_drive ─► PLATE1 ─┤C1├─┐
                                                       PLATE2 ─┤C2├─┤ MEMBRANE
                                    ─► kaptrim_dac (63 x 40 fF) ────┤
-                         ─► P1/P2                                   ├─► kaptrim_chargeamp ─► kaptrim_demod ─► OUTP/OUTN
+                         ─► P1/P2                                   ├─► kaptrim_amplifier ─► kaptrim_demod ─► OUTP/OUTN
                                     kaptrim_dummy (10 pF + 63 units) ┘    (OTA, Cf pair, pseudo-resistors,
                                     kaptrim_vcm (0.8 V)                    reset switches, CMFB, input CM hold)
 ```
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/kaptrim.toml` inside
-`.ci/run` on a clean clone of commit 5d563e8 (2026-12-21), whose verdict was
-SIGNOFF OPEN with only the model row open. Every figure is from the
-schematic netlists, with junction areas and estimated wire loads; no block
-is drawn yet, so no figure is from an extracted layout. "Worst" is the
+The figures below come from `signoff run` on both configurations inside
+`.ci/run` on a clean clone of commit fadb818 (2026-12-22), on the 8-core
+design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
+the settling row and the model row open. The core (amplifier, input CM
+hold, pseudo-resistors, reset switches, CMFB, demodulator, plate drive and
+the Cf pair) is drawn, and every row whose bench instantiates it simulates
+its capacitance-only extraction. The other blocks are simulated from their
+schematics, with junction areas and estimated wire loads. "Worst" is the
 corner or sample farthest toward the limit. The resolution is an estimate
-from .noise, folded over the odd harmonics of the chopper, because ngspice
-has no periodic noise analysis.
+from .noise on the schematics, folded over the odd harmonics of the chopper,
+because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | +0.013 % (code 22, residual +16.9 fF) | tt | schematic |
-| function, same run at every corner | within +-4 % | -0.21 % | ff_hot | schematic |
-| gain at +80 fF after trim | within +-4 % | -0.21 % | ff_hot | schematic |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.040 % | ff_hot | schematic |
-| offset, 16 fixed-seed samples | within +-2 fF | -0.005 fF | tt, sample 3 | schematic |
-| resolution in 2 kHz | at most 10 aF | 9.58 aF | ss_hot | schematic, .noise estimate |
-| residual after trim, five baselines | within +-60 fF | -39.9 fF | ss_cold, -0.6 pF | schematic |
-| phase margin, all amplifier loops | at least 60 deg | 64.9 deg (NMOS-side booster) | ff_hot | schematic |
-| bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | ss_cold | schematic |
-| power, VDD and VREF | at most 1.3 mW | 0.611 mW | tt | schematic |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.013 % (code 22, residual +16.9 fF) | tt | extracted core |
+| function, same run at every corner | within +-4 % | -2.38 % | fs_hot | extracted core |
+| gain at +80 fF after trim | within +-4 % | -2.38 % | fs_hot | extracted core |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.974 %, missed (0.33 % at ff_hot, 0.005 % or less elsewhere) | fs_hot | extracted core |
+| offset, 16 fixed-seed samples | within +-2 fF | +0.005 fF | tt, sample 15 | extracted core |
+| resolution in 2 kHz | at most 10 aF | 7.08 aF | ss_hot | schematic, .noise estimate |
+| residual after trim, five baselines | within +-60 fF | -40.3 fF | ss_hot, -0.6 pF | extracted core |
+| phase margin, all amplifier loops | at least 60 deg | 65.8 deg (NMOS-side booster) | fs_hot | schematic |
+| bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
+| power, VDD and VREF | at most 1.3 mW | 0.938 mW | tt | extracted core |
 | model gain against transistors | within +-2 % | not built | | pending |
 | trim testbench failures | 0 | 0 | Icarus | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow corner, 5 % derate | at least 0 | 7.09 ns | ss 100 C 1.60 V | routed netlist |
 | hold slack, fast corner, 5 % derate | at least 0 | 0.236 ns | ff -40 C 1.95 V | routed netlist |
 | route and antenna violations | 0 | 0 | | routed layout of the logic |
-| resolution, stretch | at most 5 aF | 9.58 aF | ss_hot | schematic, missed |
+| resolution, stretch | at most 5 aF | 7.08 aF | ss_hot | schematic, missed |
 | nonlinearity, stretch | at most 0.5 % | not built | | pending |
 
 The project adds rows of its own, listed below.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold |
-| OTA DC gain at the centre and at +-0.35 V a side | at least 80 dB | 100.8 dB | ss_hot |
-| reading after a release at +-160 fF | within +-4 % | -1.43 % | ff_hot, +160 fF |
-| TRIM_CLK edge to drive edge | at least 20 ns | 28.3 ns | ff_hot |
-| CLK to rising TRIM_CLK | at least 12 ns | 17.2 ns | ff_hot |
-| comparator decision | at most 10 ns | 6.06 ns | ss_cold |
-| comparator wrong decisions | 0 | 0 | every corner |
-| plate settling to 0.1 % | at most 500 ns | 4.87 ns | ss_hot |
-| DAC reach at code 63 | at least 2.52 pF | 2.530 pF | tt |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold | schematic |
+| OTA DC gain at the centre and at +-0.35 V a side | at least 80 dB | 99.7 dB | ss_hot | schematic |
+| reading after a release at +-160 fF | within +-4 % | -2.58 % | ff_hot, +160 fF | extracted core |
+| TRIM_CLK edge to drive edge | at least 20 ns | 25.5 ns | fs_hot | schematic |
+| CLK to rising TRIM_CLK | at least 12 ns | 15.7 ns | fs_hot | schematic |
+| comparator decision | at most 10 ns | 6.06 ns | ss_cold | schematic |
+| comparator wrong decisions | 0 | 0 | every corner | schematic |
+| plate settling to 0.1 % | at most 500 ns | 4.68 ns | ss_hot | schematic |
+| DAC reach at code 63 | at least 2.52 pF | 2.528 pF | tt | schematic |
+| offset from coupling, no mismatch | within +-1 fF | +0.0002 fF | tt | extracted core |
+| resolution with margin | at most 8 aF | 7.08 aF | ss_hot | schematic |
+| power after the noise sizing | at most 1.0 mW | 0.938 mW | tt | extracted core |
+| start-up after a 10 us ramp | at least 0.9 | 1.00 | every corner | schematic |
+| start-up after a 10 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
+| feedback capacitance of the drawn core | 198 to 202 fF | 200.3 fF | tt | extracted core (kaptrim_core.toml) |
+
+The drawn core passes DRC with no error in the kit's KLayout deck and in
+Magic's full rules, matches its schematic in LVS (626 devices, 24 ports)
+and extracts 6.8 pF of wiring capacitance. Its inputs carry 304.2 fF (INP)
+and 302.6 fF (INN) of wiring, and no drive-rate line couples to either input
+at the extraction's resolution of 1 aF.
 
 The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
-(ff_hot) at +0.9 pF, and 44, 38, 38 and 52 at +1.8 pF. Each output side
-swings at most 0.40 V from VCM after trim (tt, +1.8 pF), which is over the
-0.35 V planned, because the centre sits up to a half step of the residual
-off VCM. The whole CI run took 13 min 41 s on two cores of the design
-machine (`taskset -c 0,1`), with the signoff run's spec check at 816 s.
-One channel run takes about 42 s of CPU at tt, ss_cold and ff_hot (three
-runs at once on the 8-core design machine, timed with /usr/bin/time). Runs made outside CI (the corner crossings, reltol 1e-5 and
-a baseline beyond the DAC's reach) are recorded in the kaptrim plan review
-record, section 3; they ran on earlier commits, which that record names.
+(ff_hot, fs_hot) at +0.9 pF, and 44, 38, 38, 52 and 52 at +1.8 pF. Each
+output side swings at most 0.49 V from VCM after trim (fs_hot, -1.8 pF),
+over the 0.35 V planned, because the centre sits up to a half step of the
+residual off VCM. On the extracted core the settling figure misses at the
+two fast 85 C corners: the amplifier output drifts by about 0.57 mV/us
+after each edge there, and the input CM hold's HOLD node ramps (design
+note 26). One channel run on the extracted core took 845 to 918 s of CPU at
+the five corners at +1.8 pF (one run a core on the design machine, timed
+with /usr/bin/time, commit 8c4bb73). Runs made outside CI (the noise
+contributors, the 5 aF attempt, the crossings, the trim under mismatch)
+are recorded in the kaptrim plan review record, section 4, with the
+commits they ran on.
 
-The plot below shows that run at tt; doc/plot_channel.py makes it from the
-run's waveforms (`python3 doc/plot_channel.py
+The plot below shows a channel run at tt from the first cut (commit
+5d563e8); doc/plot_channel.py makes it from a run's waveforms
+(`python3 doc/plot_channel.py
 build/signoff/kaptrim/spec/channel/tt_baseline_0.9p/channel.dat
-doc/plots/channel_tt.png TITLE`). The search sets the sign and then
-bits 5 to 0, the demodulated output steps to +0.24 V and -0.24 V around the
+doc/plots/channel_tt.png TITLE`). The search sets the sign and then bits 5
+to 0, the demodulated output steps to +0.24 V and -0.24 V around the
 residual, and the amplifier's square wave settles well inside each half
-period. The two phases of the demodulated output differ by twice the
-output centre's offset, which the mean of the two phases removes.
+period. It was not made again from the extracted core in this round.
 
 ![Channel at tt](doc/plots/channel_tt.png)
 
+The drawn core is shown below, made from build/layout/kaptrim_core.gds by
+`$PYTHON_EXE doc/plot_layout.py build/layout/kaptrim_core.gds
+doc/plots/core_layout.png 900` (commit 8c4bb73). The OTA sits at the
+centre with its common-centroid input pair, the Cf pair and reset switches
+above it, the two feedback pseudo-resistors left and right, the input CM
+hold at the top and the CMFB, demodulator and plate drive below.
+
+![Drawn core](doc/plots/core_layout.png)
+
 A figure that misses its limit, and every part not built yet, stands on
-the pending list (`signoff/pending`) with its reason. The real-number model,
-the drawn core and the datasheet are among them.
+the pending list (`signoff/pending`) with its reason. The settling row on
+the extracted core, the real-number model and the datasheet are among them.
 
 ## 2 Sign-off
 
