@@ -181,7 +181,11 @@ def figures(data):
     if not errors[1] or not errors[2]:
         raise FigureError("no edge with a step of 20 mV or more on a signal plateau")
     result["settle_error_pct"] = max(sum(errors, [])) * 100
-    result["settle_zero_error_pct"] = max(errors[0]) * 100 if errors[0] else 0.0
+    # the zero-signal edges step by 20 mV or more only when the residual is
+    # large enough; with none, their figure is not printed, and the count says so
+    result["settle_zero_edges"] = len(errors[0])
+    if errors[0]:
+        result["settle_zero_error_pct"] = max(errors[0]) * 100
 
     # power over whole periods at zero signal
     periods = rising[(rising > t0) & (rising < t1)]

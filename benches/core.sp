@@ -59,6 +59,9 @@ Cload_n  outn 0 1p
 * ----------------------------------------------------------------------------
 
 .save v(aoutp) v(aoutn)
+* KLU solves the extracted core in about 30 % less time than the
+* default Sparse 1.3; this deck runs no .noise, which KLU breaks
+.options klu
 .control
 tran 5n 46u uic
 let vout = v(aoutp) - v(aoutn)

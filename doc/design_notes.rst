@@ -308,19 +308,47 @@ any case, so the benches take Cf's design value at the corner from four
 26 Settling on the extracted core at 85 C
 =========================================
 
-On the extracted core the settling figure at a +1.8 pF baseline reads
-0.97 % at fs_hot and 0.33 % at ff_hot, against 0.068 % and 0.026 % on the
-schematics, and the gain error -2.4 % and -1.6 %. The tt and 85 C slow
-corners and ss_cold are unaffected. The amplifier output drifts by about
-0.57 mV/us in the same direction in both half periods, a constant
-differential current of about 110 pA into the inputs, and the input CM
-hold's HOLD node ramps down by about 1 mV/us throughout, while on the
-schematic it rests. HOLD sits 50 to 60 mV above SERVO after the final
-release, and SERVO follows it through the 20 ms filter. The cause of the
-ramp and of its conversion to a differential current on the extracted core
-was not found in this round; a 2.45 fF imbalance between HOLD and the two
-inputs, as extracted, added to the schematic gave no drift. The settling
-row stands on the pending list with these figures.
+On the first extracted core (commit fadb818) the settling figure at a
++1.8 pF baseline read 0.97 % at fs_hot and 0.33 % at ff_hot, against
+0.068 % and 0.026 % on the schematics. The amplifier output drifted by about
+0.57 mV/us in both half periods, and the input CM hold's HOLD node ramped
+down by about 1 mV/us.
+
+Cause. Each node of the hold's two filter pseudo-resistors (HOLD to SERVO,
+VCM to QUIET) had a well of its own, tied to the node, as in the feedback
+pseudo-resistors. Each well has about 7 fF to the substrate, which no
+schematic carries. After power-up the inner nodes start at 0 V and charge
+only through the pairs, so for milliseconds at 85 C the filters drew their
+pairs' saturation current out of SERVO and QUIET; QUIET, the hold's
+reference, fell, and the hold moved the inputs' common mode with it, which
+the unequal input capacitances turn into a differential current. The cause
+was found by removing groups of capacitors from a copy of the extracted
+netlist in a 140 us bench at fs_hot (fixed code, no search, not committed):
+with all of them removed the drift went; with the filters' alone removed
+the HOLD slope read +0.03 mV/us against -1.12 mV/us; with the feedback
+pseudo-resistors' removed, or their nodes precharged by ideal switches
+during reset, it stayed.
+
+Fix. The filters' ends stay within tens of mV of each other, so their
+devices now share one well on B, the capacitor's side (SERVO, QUIET), tapped
+from B alone. The inner nodes keep 10 fF to the substrate in all, against
+180 fF, and the well's own capacitance adds to the 2 pF on SERVO and QUIET.
+The AC benches still converge at ss_cold and fs_hot with it (phase margin
+75.2 and 65.8 deg, resolution 5.73 and 5.33 aF, one run each).
+
+What is left. Channel runs on the extracted core at +1.8 pF, one each, on
+the layout of the commit that brings this note: 0.197 % at fs_hot and 0.164 % at ff_hot with the well
+on B; 0.225 % at fs_hot with the well on A (HOLD, VCM). The worst edges are
+the zero-signal ones just after the final release: the output drifts by
+0.34 mV over the 2.35 us between the sample and the end of the half
+period, falling to 0.13 mV 40 us later, on a 0.14 V step. On the signal
+plateaus the feedback pseudo-resistors' droop (6 ms with Cf) gives about
+0.27 mV of tail and a drift of about 0.06 mV/us remains. Further runs on
+copies of the extraction at fs_hot: the feedback pseudo-resistors' nodes
+precharged by ideal switches during reset, 0.189 %; every capacitor on the
+hold's nodes removed, 0.170 %; the feedback pseudo-resistors' capacitors
+removed, 0.237 %. So no single group of parasitics carries what is left,
+and the row stays on the pending list.
 
 27 Input CM hold after an overload at ss_cold
 =============================================
@@ -337,3 +365,12 @@ resize (both within the 4 % row). Longer sense devices (2/2 against 4/1)
 and an nfet beside the reset switch did not release it within the run. On
 the extracted core the gain error at ss_cold is +1.0 %. The pending list
 holds it.
+
+28 KLU for the transient runs of the extracted core
+===================================================
+
+One channel run on the extracted core at tt and +1.8 pF took 1008 s of CPU
+with ngspice's default Sparse 1.3 and 727 s with KLU (/usr/bin/time, both
+runs side by side on the design machine). The output levels agree to five
+digits, the gain error reads -0.0211 % against -0.0205 %. The channel, offset, release and core benches set `.options klu`
+in the deck. The noise bench keeps Sparse 1.3, because KLU breaks .noise.

@@ -156,9 +156,11 @@ and their covering tests or runs are listed below.
        78 pairs at W/L 0.42/11, 30 GOhm a side at fs_hot (design note 22).
      - Every row at fs_hot in CI: settling, gain, function and residual on
        the channel bench. On the schematics the settling figure at fs_hot
-       is 0.068 %. On the extracted core it is 0.97 % at fs_hot and 0.33 %
-       at ff_hot (design note 26), and the settling row is on the pending
-       list.
+       is 0.068 %. On the first extracted core it was 0.97 % at fs_hot
+       and 0.33 % at ff_hot, from the wells of the hold's filter
+       pseudo-resistors; with those wells shared on the capacitor's side it
+       is 0.197 % and 0.164 % (design note 26), and the settling row is on
+       the pending list.
    * - FC2
      - The settling figure skipped the zero-signal edges, where droop is
        largest as a share of the step (0.185 % at fs_hot).
@@ -439,3 +441,17 @@ Every block works at the crossings. The comparator's decision at sf_cold,
 TRIM_CLK registers DECIDE 25.9 ns after the strobe there, so the trim keeps
 its order, and the case stands on the pending list.
 
+Parasitics behind the settling on the extracted core
+----------------------------------------------------
+
+Channel bench at fs_hot and +1.8 pF on copies of the extracted netlist with
+groups of capacitors removed, and a 140 us bench with a fixed code (neither
+committed; design note 26). First layout, 140 us bench, HOLD slope in mV/us:
+as extracted -1.12, no capacitors -0.09, no capacitors on the filter
+pseudo-resistors' nodes +0.03, no capacitors on the feedback
+pseudo-resistors' nodes -1.12 with their nodes precharged. Layout with the
+filters' wells shared on SERVO and QUIET, settling figure of the channel
+bench: as extracted 0.197 %, feedback pseudo-resistors precharged 0.189 %,
+no capacitors on the hold's nodes 0.170 %, no capacitors on the feedback
+pseudo-resistors' nodes 0.237 %; the wells shared on HOLD and VCM instead,
+0.225 %; ff_hot as extracted 0.164 %.

@@ -592,7 +592,10 @@ proc pseudores_well {k} {
     return [list [expr {$column * $pseudores_column_pitch}] [expr {$row * $pseudores_well_pitch}]]
 }
 
-proc draw_pseudores {name pairs} {
+# With shared_well set, the devices sit in one well on B, tapped from B's
+# block alone, so the inner nodes carry no well capacitance to the substrate
+# (the hold's filters, whose ends stay within tens of mV of each other).
+proc draw_pseudores {name pairs {shared_well 0}} {
     global pseudores_wells_per_column pseudores_well_pitch pseudores_column_pitch
     start_cell $name
     set length 11
@@ -621,10 +624,18 @@ proc draw_pseudores {name pairs} {
         set y_gate [expr {$y + $width / 2.0 + 0.32}]
         set y_tap [expr {$y + 1.15}]
         rect nwell [expr {$x - $reach - 0.325}] [expr {$y - 0.39}] [expr {$x + $reach + 0.325}] [expr {$y_tap + 0.385}]
+        if {$shared_well && $k > 0} {
+            # joined to the well before it, above, below or across a turn
+            lassign [pseudores_well [expr {$k - 1}]] xp yp
+            rect nwell [expr {min($x, $xp) - $reach - 0.325}] [expr {min($y, $yp) - 0.39}] \
+                [expr {max($x, $xp) + $reach + 0.325}] [expr {max($y, $yp) + 1.535}]
+        }
         rect nsd [expr {$x - $reach - 0.145}] [expr {$y_tap - 0.205}] [expr {$x + $reach + 0.145}] [expr {$y_tap + 0.205}]
         rect nsc [expr {$x - $reach + 0.1}] [expr {$y_tap - 0.085}] [expr {$x + $reach - 0.1}] [expr {$y_tap + 0.085}]
         rect li [expr {$x - $reach - 0.02}] [expr {$y_tap - 0.085}] [expr {$x + $reach + 0.02}] [expr {$y_tap + 0.085}]
-        rect mcon [expr {$x - $block + 0.1}] [expr {$y_tap - 0.085}] [expr {$x + $block - 0.1}] [expr {$y_tap + 0.085}]
+        if {!$shared_well || $k == $wells - 1} {
+            rect mcon [expr {$x - $block + 0.1}] [expr {$y_tap - 0.085}] [expr {$x + $block - 0.1}] [expr {$y_tap + 0.085}]
+        }
         rect m1 [expr {$x - $block}] [expr {$y_gate - 0.115}] [expr {$x + $block}] [expr {$y_tap + 0.24}]
         rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y_gate
 
@@ -1897,7 +1908,7 @@ draw_demod
 draw_cmfb
 draw_drive
 draw_pseudores kaptrim_pseudores $pseudores_pairs
-draw_pseudores kaptrim_pseudores_filter $filter_pairs
+draw_pseudores kaptrim_pseudores_filter $filter_pairs 1
 draw_icmfb
 draw_ota
 draw_core

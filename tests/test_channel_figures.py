@@ -104,7 +104,8 @@ def test_settling_keeps_the_signal_edges_when_zero_signal_is_faster():
 def test_settling_leaves_out_steps_below_20_mv():
     # 1 fF of residual steps the amplifier by about 6 mV on the zero-signal edges
     small = cf.figures(channel(residual=1.0, zero_tau=0.5e-6))
-    assert small["settle_zero_error_pct"] == 0.0
+    assert small["settle_zero_edges"] == 0
+    assert "settle_zero_error_pct" not in small
     assert small["settle_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / TAU) * 100, rel=0.05)
 
 

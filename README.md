@@ -112,7 +112,7 @@ period. It was not made again from the extracted core in this round.
 
 The drawn core is shown below, made from build/layout/kaptrim_core.gds by
 `$PYTHON_EXE doc/plot_layout.py build/layout/kaptrim_core.gds
-doc/plots/core_layout.png 900` (commit 8c4bb73). The OTA sits at the
+doc/plots/core_layout.png 900` (layout of the commit that shares the filter wells). The OTA sits at the
 centre with its common-centroid input pair, the Cf pair and reset switches
 above it, the two feedback pseudo-resistors left and right, the input CM
 hold at the top and the CMFB, demodulator and plate drive below.
@@ -134,12 +134,13 @@ signed off. While rows stay on the pending list the verdict is SIGNOFF OPEN.
 
 The locked limits of the specification are copied unchanged into
 `signoff/kaptrim.limits.toml` and `signoff/kaptrim_core.limits.toml`.
-`signoff/kaptrim.toml` includes the first and adds the cells, benches, rows
-of the project's own and the planted circuit and logic faults; the core is
-listed with its layout, so every row that instantiates it simulates its
-extraction. `signoff/kaptrim_core.toml` holds the drawn core to zero DRC
-errors, an LVS match and a capacitance extraction, with one row on the core
-alone and the planted layout fault.
+`signoff/kaptrim_core.cell.toml` lists the drawn core with its layout and
+its schematics, and both configurations include it. `signoff/kaptrim.toml`
+includes the first limits file and adds the cells, benches, rows of the
+project's own and the planted circuit and logic faults; every row that
+instantiates the core simulates its extraction. `signoff/kaptrim_core.toml`
+holds the drawn core to zero DRC errors, an LVS match and a capacitance
+extraction, with one row on the core alone and the planted layout fault.
 
 ## 3 Commands
 
