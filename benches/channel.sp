@@ -86,9 +86,8 @@ Adac     [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d don
 +     v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign)
 +     v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
-* KLU solves the extracted core in about 30 % less time than the
-* default Sparse 1.3; this deck runs no .noise, which KLU breaks
-.options klu
+* Sparse 1.3, ngspice's default: with KLU one run at fs_hot and +0.9 pF
+* stopped with "timestep too small" (design note 28)
 .control
 tran 20n 226u uic
 set wr_singlescale

@@ -372,5 +372,10 @@ holds it.
 One channel run on the extracted core at tt and +1.8 pF took 1008 s of CPU
 with ngspice's default Sparse 1.3 and 727 s with KLU (/usr/bin/time, both
 runs side by side on the design machine). The output levels agree to five
-digits, the gain error reads -0.0211 % against -0.0205 %. The channel, offset, release and core benches set `.options klu`
-in the deck. The noise bench keeps Sparse 1.3, because KLU breaks .noise.
+digits, the gain error reads -0.0211 % against -0.0205 %. The offset, release and core benches set `.options klu` in the deck. The
+channel bench had it too for one CI run (commit 7dbd4d8), where its run at
+fs_hot with a +0.9 pF baseline stopped at 100.03 us with "timestep too
+small" on the sensor model's current probe, while the 24 other channel runs
+finished; the channel bench is back on Sparse 1.3, with which every channel
+run has finished so far. The noise bench keeps Sparse 1.3, because KLU
+breaks .noise.
