@@ -27,7 +27,7 @@ plate drive form the drawn core, kaptrim_core, laid out in Magic.
 ## 1 Results
 
 The figures below come from `signoff run` on both configurations inside
-`.ci/run` on a clean clone of commit fadb818 (2026-12-22), on the 8-core
+`.ci/run` on a clean clone of commit c775d3d (2026-12-22), on the 8-core
 design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
 the settling row and the model row open. The core (amplifier, input CM
 hold, pseudo-resistors, reset switches, CMFB, demodulator, plate drive and
@@ -40,12 +40,12 @@ because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.013 % (code 22, residual +16.9 fF) | tt | extracted core |
-| function, same run at every corner | within +-4 % | -2.38 % | fs_hot | extracted core |
-| gain at +80 fF after trim | within +-4 % | -2.38 % | fs_hot | extracted core |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.974 %, missed (0.33 % at ff_hot, 0.005 % or less elsewhere) | fs_hot | extracted core |
-| offset, 16 fixed-seed samples | within +-2 fF | +0.005 fF | tt, sample 15 | extracted core |
-| resolution in 2 kHz | at most 10 aF | 7.08 aF | ss_hot | schematic, .noise estimate |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | +0.041 % (code 22, residual +16.9 fF) | tt | extracted core |
+| function, same run at every corner | within +-4 % | -1.77 % | ff_hot | extracted core |
+| gain at +80 fF after trim | within +-4 % | -1.77 % | ff_hot | extracted core |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.193 %, missed (0.163 % at ff_hot, 0.005 % or less elsewhere) | fs_hot | extracted core |
+| offset, 16 fixed-seed samples | within +-2 fF | +0.0046 fF | tt, sample 15 | extracted core |
+| resolution in 2 kHz | at most 10 aF | 6.98 aF | ss_hot | schematic, .noise estimate |
 | residual after trim, five baselines | within +-60 fF | -40.3 fF | ss_hot, -0.6 pF | extracted core |
 | phase margin, all amplifier loops | at least 60 deg | 65.8 deg (NMOS-side booster) | fs_hot | schematic |
 | bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
@@ -56,7 +56,7 @@ because ngspice has no periodic noise analysis.
 | setup slack, slow corner, 5 % derate | at least 0 | 7.09 ns | ss 100 C 1.60 V | routed netlist |
 | hold slack, fast corner, 5 % derate | at least 0 | 0.236 ns | ff -40 C 1.95 V | routed netlist |
 | route and antenna violations | 0 | 0 | | routed layout of the logic |
-| resolution, stretch | at most 5 aF | 7.08 aF | ss_hot | schematic, missed |
+| resolution, stretch | at most 5 aF | 6.98 aF | ss_hot | schematic, missed |
 | nonlinearity, stretch | at most 0.5 % | not built | | pending |
 
 The project adds rows of its own, listed below.
@@ -65,15 +65,15 @@ The project adds rows of its own, listed below.
 |---|---|---|---|---|
 | switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold | schematic |
 | OTA DC gain at the centre and at +-0.35 V a side | at least 80 dB | 99.7 dB | ss_hot | schematic |
-| reading after a release at +-160 fF | within +-4 % | -2.58 % | ff_hot, +160 fF | extracted core |
+| reading after a release at +-160 fF | within +-4 % | -3.12 % | fs_hot, +160 fF | extracted core |
 | TRIM_CLK edge to drive edge | at least 20 ns | 25.5 ns | fs_hot | schematic |
 | CLK to rising TRIM_CLK | at least 12 ns | 15.7 ns | fs_hot | schematic |
 | comparator decision | at most 10 ns | 6.06 ns | ss_cold | schematic |
 | comparator wrong decisions | 0 | 0 | every corner | schematic |
 | plate settling to 0.1 % | at most 500 ns | 4.68 ns | ss_hot | schematic |
 | DAC reach at code 63 | at least 2.52 pF | 2.528 pF | tt | schematic |
-| offset from coupling, no mismatch | within +-1 fF | +0.0002 fF | tt | extracted core |
-| resolution with margin | at most 8 aF | 7.08 aF | ss_hot | schematic |
+| offset from coupling, no mismatch | within +-1 fF | -0.0003 fF | tt | extracted core |
+| resolution with margin | at most 8 aF | 6.98 aF | ss_hot | schematic |
 | power after the noise sizing | at most 1.0 mW | 0.938 mW | tt | extracted core |
 | start-up after a 10 us ramp | at least 0.9 | 1.00 | every corner | schematic |
 | start-up after a 10 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
@@ -89,12 +89,12 @@ The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
 (ff_hot, fs_hot) at +0.9 pF, and 44, 38, 38, 52 and 52 at +1.8 pF. Each
 output side swings at most 0.49 V from VCM after trim (fs_hot, -1.8 pF),
 over the 0.35 V planned, because the centre sits up to a half step of the
-residual off VCM. On the extracted core the settling figure misses at the
-two fast 85 C corners: the amplifier output drifts by about 0.57 mV/us
-after each edge there, and the input CM hold's HOLD node ramps (design
-note 26). One channel run on the extracted core took 845 to 918 s of CPU at
-the five corners at +1.8 pF (one run a core on the design machine, timed
-with /usr/bin/time, commit 8c4bb73). Runs made outside CI (the noise
+residual off VCM (figures of the run of fadb818; the codes of c775d3d were
+not read). On the extracted core the settling figure misses at the two fast
+85 C corners, worst on the zero-signal edges just after the final release
+(design note 26, which also gives the cause of the larger miss on the first
+drawn core and its fix). One channel run on the extracted core at tt and
++1.8 pF took 1008 s of CPU with Sparse 1.3 (design note 28). Runs made outside CI (the noise
 contributors, the 5 aF attempt, the crossings, the trim under mismatch)
 are recorded in the kaptrim plan review record, section 4, with the
 commits they ran on.
