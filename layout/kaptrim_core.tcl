@@ -628,7 +628,7 @@ proc draw_pseudores {name pairs {shared_well 0}} {
             # joined to the well before it, above, below or across a turn
             lassign [pseudores_well [expr {$k - 1}]] xp yp
             rect nwell [expr {min($x, $xp) - $reach - 0.325}] [expr {min($y, $yp) - 0.39}] \
-                [expr {max($x, $xp) + $reach + 0.325}] [expr {max($y, $yp) + 1.535}]
+                [expr {max($x, $xp) + $reach + 0.325}] [expr {max($y_tap, $yp + $y_tap - $y) + 0.385}]
         }
         rect nsd [expr {$x - $reach - 0.145}] [expr {$y_tap - 0.205}] [expr {$x + $reach + 0.145}] [expr {$y_tap + 0.205}]
         rect nsc [expr {$x - $reach + 0.1}] [expr {$y_tap - 0.085}] [expr {$x + $reach - 0.1}] [expr {$y_tap + 0.085}]
