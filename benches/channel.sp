@@ -86,10 +86,12 @@ Adac     [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d don
 +     v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign)
 +     v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
-* Sparse 1.3, ngspice's default: with KLU one run at fs_hot and +0.9 pF
-* stopped with "timestep too small" (design note 28)
+* KLU, with steps of up to 100 ns between the edges: without a maximum
+* step ngspice holds every step to the 20 ns print step, and with that cap
+* KLU stopped one run at fs_hot and +0.9 pF (design note 28)
+.options klu
 .control
-tran 20n 226u uic
+tran 20n 226u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(plate1) v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) v(sig) v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

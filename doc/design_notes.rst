@@ -379,3 +379,19 @@ small" on the sensor model's current probe, while the 24 other channel runs
 finished; the channel bench is back on Sparse 1.3, with which every channel
 run has finished so far. The noise bench keeps Sparse 1.3, because KLU
 breaks .noise.
+
+Without a maximum step ngspice holds every step to the print step, 20 ns
+in the channel bench: a third of a channel run's 32,600 points sat on that
+cap. With steps of up to 100 ns between the edges one run at +1.8 pF took,
+in CPU seconds (/usr/bin/time, six runs side by side, commit 36d04d9 with
+the deck changed): 755 at tt with Sparse and 20 ns, 566 at tt and 564 at
+fs_hot with Sparse and 100 ns, 397 at tt and 397 at fs_hot with KLU and
+100 ns; with Sparse and 250 ns, 755 and 725. With KLU and 100 ns the run at
+fs_hot and +0.9 pF that had stopped finished in 436 s. The figures moved
+little: settling at fs_hot 0.1989 % against 0.1934 %, gain error -1.711 %
+against -1.711 %, residual 20.01 fF against 20.01 fF, and at tt gain error
+-0.0165 % against -0.0205 %. The channel bench now runs with KLU and a
+100 ns maximum step. The release bench with a 100 ns maximum moved its
+levels by 2 mV at fs_hot and +160 fF (-3.06 % against -3.12 %) for a
+quarter less CPU, and the offset bench gained a tenth, so both keep the
+20 ns step.
