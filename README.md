@@ -27,7 +27,7 @@ plate drive form the drawn core, kaptrim_core, laid out in Magic.
 ## 1 Results
 
 The figures below come from `signoff run` on both configurations inside
-`.ci/run` on a clean clone of commit c775d3d (2026-12-22), on the 8-core
+`.ci/run` on a clean clone of commit 5b36ebb (2026-12-22), on the 8-core
 design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
 the settling row and the model row open. The core (amplifier, input CM
 hold, pseudo-resistors, reset switches, CMFB, demodulator, plate drive and
@@ -40,13 +40,13 @@ because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | +0.041 % (code 22, residual +16.9 fF) | tt | extracted core |
-| function, same run at every corner | within +-4 % | -1.77 % | ff_hot | extracted core |
-| gain at +80 fF after trim | within +-4 % | -1.77 % | ff_hot | extracted core |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.193 %, missed (0.163 % at ff_hot, 0.005 % or less elsewhere) | fs_hot | extracted core |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.011 % (code 22, residual +16.9 fF) | tt | extracted core |
+| function, same run at every corner | within +-4 % | -1.76 % | ff_hot | extracted core |
+| gain at +80 fF after trim | within +-4 % | -1.76 % | ff_hot | extracted core |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.199 %, missed (0.165 % at ff_hot, 0.005 % or less elsewhere) | fs_hot | extracted core |
 | offset, 16 fixed-seed samples | within +-2 fF | +0.0046 fF | tt, sample 15 | extracted core |
 | resolution in 2 kHz | at most 10 aF | 6.98 aF | ss_hot | schematic, .noise estimate |
-| residual after trim, five baselines | within +-60 fF | -40.3 fF | ss_hot, -0.6 pF | extracted core |
+| residual after trim, five baselines | within +-60 fF | -40.4 fF | ss_hot, -0.6 pF | extracted core |
 | phase margin, all amplifier loops | at least 60 deg | 65.8 deg (NMOS-side booster) | fs_hot | schematic |
 | bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
 | power, VDD and VREF | at most 1.3 mW | 0.938 mW | tt | extracted core |
@@ -89,12 +89,13 @@ The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
 (ff_hot, fs_hot) at +0.9 pF, and 44, 38, 38, 52 and 52 at +1.8 pF. Each
 output side swings at most 0.49 V from VCM after trim (fs_hot, -1.8 pF),
 over the 0.35 V planned, because the centre sits up to a half step of the
-residual off VCM (figures of the run of fadb818; the codes of c775d3d were
+residual off VCM (figures of the run of fadb818; the swing of 5b36ebb was
 not read). On the extracted core the settling figure misses at the two fast
 85 C corners, worst on the zero-signal edges just after the final release
 (design note 26, which also gives the cause of the larger miss on the first
 drawn core and its fix). One channel run on the extracted core at tt and
-+1.8 pF took 1008 s of CPU with Sparse 1.3 (design note 28). Runs made outside CI (the noise
++1.8 pF took 397 s of CPU with KLU and a 100 ns maximum step, against
+755 s with Sparse 1.3 and the 20 ns print step as the cap (design note 28). Runs made outside CI (the noise
 contributors, the 5 aF attempt, the crossings, the trim under mismatch)
 are recorded in the kaptrim plan review record, section 4, with the
 commits they ran on.
