@@ -391,7 +391,8 @@ fs_hot and +0.9 pF that had stopped finished in 436 s. The figures moved
 little: settling at fs_hot 0.1989 % against 0.1934 %, gain error -1.711 %
 against -1.711 %, residual 20.01 fF against 20.01 fF, and at tt gain error
 -0.0165 % against -0.0205 %. The channel bench now runs with KLU and a
-100 ns maximum step. The release bench with a 100 ns maximum moved its
+100 ns maximum step; in the CI run of 5b36ebb all 25 channel runs finished,
+in 460 to 535 s of wall time each, eight side by side. The release bench with a 100 ns maximum moved its
 levels by 2 mV at fs_hot and +160 fF (-3.06 % against -3.12 %) for a
 quarter less CPU, and the offset bench gained a tenth, so both keep the
 20 ns step.
