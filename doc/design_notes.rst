@@ -376,8 +376,8 @@ digits, the gain error reads -0.0211 % against -0.0205 %. The offset, release an
 channel bench had it too for one CI run (commit 7dbd4d8), where its run at
 fs_hot with a +0.9 pF baseline stopped at 100.03 us with "timestep too
 small" on the sensor model's current probe, while the 24 other channel runs
-finished; the channel bench is back on Sparse 1.3, with which every channel
-run has finished so far. The noise bench keeps Sparse 1.3, because KLU
+finished; the channel bench went back to Sparse 1.3 until the step cap
+below was found. The noise bench keeps Sparse 1.3, because KLU
 breaks .noise.
 
 Without a maximum step ngspice holds every step to the print step, 20 ns
@@ -392,7 +392,7 @@ little: settling at fs_hot 0.1989 % against 0.1934 %, gain error -1.711 %
 against -1.711 %, residual 20.01 fF against 20.01 fF, and at tt gain error
 -0.0165 % against -0.0205 %. The channel bench now runs with KLU and a
 100 ns maximum step; in the CI run of 5b36ebb all 25 channel runs finished,
-in 460 to 535 s of wall time each, eight side by side. The release bench with a 100 ns maximum moved its
-levels by 2 mV at fs_hot and +160 fF (-3.06 % against -3.12 %) for a
+in 460 to 535 s of wall time each, eight side by side. The release bench
+with a 100 ns maximum moved its levels by 2 mV at fs_hot and +160 fF (-3.06 % against -3.12 %) for a
 quarter less CPU, and the offset bench gained a tenth, so both keep the
 20 ns step.

@@ -95,8 +95,8 @@ not read). On the extracted core the settling figure misses at the two fast
 (design note 26, which also gives the cause of the larger miss on the first
 drawn core and its fix). One channel run on the extracted core at tt and
 +1.8 pF took 397 s of CPU with KLU and a 100 ns maximum step, against
-755 s with Sparse 1.3 and the 20 ns print step as the cap (design note 28). Runs made outside CI (the noise
-contributors, the 5 aF attempt, the crossings, the trim under mismatch)
+755 s with Sparse 1.3 and the 20 ns print step as the cap (design note 28).
+Runs made outside CI (the noise contributors, the 5 aF attempt, the crossings, the trim under mismatch)
 are recorded in the kaptrim plan review record, section 4, with the
 commits they ran on.
 
