@@ -46,7 +46,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem/.dir
 layout: build/layout/kaptrim_core.mag
 
 # The script writes every cell's .mag and the core's .gds into the folder it runs in.
-build/layout/kaptrim_core.mag: layout/kaptrim_core.tcl | build/layout/.dir
+build/layout/kaptrim_core.mag: $(wildcard layout/*.tcl) | build/layout/.dir
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kaptrim_core.tcl \
 	    </dev/null >kaptrim_core.log 2>&1
 	test -s build/layout/kaptrim_core.gds

@@ -151,7 +151,7 @@ extraction, with one row on the core alone and the planted layout fault.
 | `make test` | builds the leaf netlists and the trim logic from source, runs the tests of the measurement scripts, and runs `signoff run` on each configuration in `signoff/` |
 | `make logic` | runs the trim logic's self-checking testbench and its reset test in Icarus |
 | `make flow` | takes the trim logic through the stock OpenROAD flow and prints its slack and violations |
-| `make layout` | draws the core with `layout/kaptrim_core.tcl` in Magic and writes `build/layout/kaptrim_core.gds` |
+| `make layout` | draws the core with `layout/kaptrim_core.tcl` and the cell scripts beside it in Magic and writes `build/layout/kaptrim_core.gds` |
 
 CI runs `.ci/run`, which installs the Python packages that the scripts use
 (`pytest`, `numpy`), calls `make test` and prints the pending list.
@@ -162,7 +162,7 @@ CI runs `.ci/run`, which installs the Python packages that the scripts use
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | the amplifier, the drawn core and the channel, hand-written SPICE above the leaves |
-| `layout/` | the Magic Tcl script of the drawn core |
+| `layout/` | the Magic Tcl scripts of the drawn core, one for each cell and one that places them |
 | `rtl/` | the trim logic and its d_cosim wrapper |
 | `tb/` | the trim logic's testbenches |
 | `benches/` | ngspice benches and their measurement scripts |
