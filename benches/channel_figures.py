@@ -43,6 +43,8 @@ def read_columns(path):
     table = np.array(rows)
     if not np.all(np.diff(table[:, 0]) >= 0):
         raise FigureError(f"{path}: time does not increase")
+    # a breakpoint can be written twice at one printed time
+    table = table[np.concatenate([[True], np.diff(table[:, 0]) > 0])]
     return {name.lower(): table[:, index] for index, name in enumerate(header)}
 
 
@@ -106,6 +108,24 @@ def settle_errors(time, value, edges, start, end):
         if abs(step) >= LEAST_STEP:
             errors.append(abs(early - final) / abs(step))
     return errors
+
+
+def half_period_ends(time, value, edges, start, end):
+    """Samples at the ends of the whole half periods inside [start, end], with the edge that ends each."""
+    inside = edges[(edges - GUARD > start) & (edges <= end)]
+    return inside, sample(time, value, inside - GUARD)
+
+
+def phase_slopes(time, value, edges, start, end):
+    """Least-squares slope of the half-period ends, one for each phase, in V/s."""
+    inside, values = half_period_ends(time, value, edges, start, end)
+    slopes = []
+    for first in (0, 1):
+        at, level = inside[first::2], values[first::2]
+        if len(at) < 3:
+            raise FigureError(f"fewer than three half periods of one phase between {start:.6g} and {end:.6g} s")
+        slopes.append(float(np.polyfit(at, level, 1)[0]))
+    return slopes
 
 
 def integral(time, value):
@@ -186,6 +206,26 @@ def figures(data):
     result["settle_zero_edges"] = len(errors[0])
     if errors[0]:
         result["settle_zero_error_pct"] = max(errors[0]) * 100
+
+    # inputs' common mode on the zero-signal plateau after the final release,
+    # taken at the ends of the half periods so the edges' own steps drop out
+    input_cm = (column(data, "v(membrane)") + column(data, "v(xchan.dummy)")) / 2
+    result["input_cm_drift_v_per_s"] = worst(phase_slopes(time, input_cm, edges, t0, t1))
+
+    # output common mode at the ends of the half periods after trim: its
+    # difference between the phase with PLATE1 high and the one with it low
+    output_cm = (column(data, "v(xchan.aoutp)") + column(data, "v(xchan.aoutn)")) / 2
+    high, low = [], []
+    for start, end in ((t0, t1), (t2, t3), (t4, t5)):
+        inside, values = half_period_ends(time, output_cm, edges, start, end)
+        plate_high = sample(time, column(data, "v(plate1)"), inside - GUARD) > vref / 2
+        high.extend(values[plate_high])
+        low.extend(values[~plate_high])
+    if len(high) < 3 or len(low) < 3:
+        raise FigureError("fewer than three half periods of one phase after trim")
+    vcm_level = float(np.median(column(data, "v(xchan.vcm)")[time > t0]))
+    result["output_cm_alternation_mv"] = abs(np.mean(high) - np.mean(low)) / 1e-3
+    result["output_cm_offset_mv"] = ((np.mean(high) + np.mean(low)) / 2 - vcm_level) / 1e-3
 
     # power over whole periods at zero signal
     periods = rising[(rising > t0) & (rising < t1)]

@@ -6,6 +6,7 @@ kaptrim offset: equal arms, DAC at code zero
 .param vdd=1.8 vref=1.2
 
 .include $ROOT/spice/kaptrim_channel.spice
+.include $ROOT/benches/bench_parts.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, clock and static trim inputs
@@ -33,15 +34,9 @@ Cload_p  outp 0 1p
 Cload_n  outn 0 1p
 Ctrim    trim_clk 0 5f
 
-* Cf's design value at this corner's MIM density, from four 50 fF reference
-* units driven by a 1 V/us ramp. They stand apart from the drawn pair, whose
-* 45.5 fF units make 200 fF only with the core's wiring, so a wrongly sized
-* or drawn pair shows as a gain error.
+* Cf's design value at this corner, from the reference driven by a 1 V/us ramp
 Vcf      cf_drive 0  PWL(0 0 1u 0 2u 1)
-Xcfref1  cf_drive 0  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
-Xcfref2  cf_drive 0  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
-Xcfref3  cf_drive 0  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
-Xcfref4  cf_drive 0  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+Xcfref   cf_drive  kaptrim_bench_cf_reference
 
 * ----------------------------------------------------------------------------
 * Run

@@ -15,14 +15,17 @@ VREF = 1.2
 CF = 210e-15
 TAU = 0.4e-6
 NAMES = ["time", "v(plate1)", "v(outp)", "v(outn)", "v(xchan.aoutp)", "v(xchan.aoutn)", "v(xchan.vcm)",
-         "v(sig)", "v(vdd)", "v(vref_src)", "i(vdd)", "i(vref)", "i(vcf)", "v(cf_drive)", "v(done)",
+         "v(sig)", "v(membrane)", "v(xchan.dummy)", "v(vdd)", "v(vref_src)", "i(vdd)", "i(vref)", "i(vcf)", "v(cf_drive)", "v(done)",
          "v(oor)", "v(sign)"] + [f"v(code{k})" for k in range(6)]
 
 
-def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130e-6, zero_tau=TAU):
+def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130e-6, zero_tau=TAU,
+            cm_slopes=(0.0, 0.0), cm_levels=(0.0, 0.0)):
     """A run whose figures are known: gains off by the given shares, settling with TAU.
 
-    Edges before the signal steps settle with zero_tau instead.
+    Edges before the signal steps settle with zero_tau instead. The inputs'
+    common mode drifts at cm_slopes (V/s) in the phases with PLATE1 low and
+    high, and the output common mode sits cm_levels (V) off VCM in them.
     """
     time = np.arange(0, 226e-6, 10e-9)
     gain = VREF * 1e-15 / (2 * CF)
@@ -43,11 +46,16 @@ def channel(plus_error=0.0, minus_error=0.0, residual=20.0, code=22, done_at=130
         amp[last:stop] = target + (value - target) * np.exp(-(time[last:stop] - time[last]) / tau)
         value, last = amp[stop - 1] if stop > last else value, stop
 
+    # each phase's common modes, with a square wave of the edges on the inputs
+    input_cm = 0.8 + np.where(phase, 5e-3 + cm_slopes[1] * time, -5e-3 + cm_slopes[0] * time)
+    output_cm = 0.8 + np.where(phase, cm_levels[1], cm_levels[0])
+
     ramp = np.interp(time, [0, 1e-6, 2e-6, 1], [0, 0, 1, 1])
     columns = {
         "time": time, "v(plate1)": plate, "v(outp)": 0.8 + demod / 2, "v(outn)": 0.8 - demod / 2,
-        "v(xchan.aoutp)": 0.8 + amp / 2, "v(xchan.aoutn)": 0.8 - amp / 2, "v(xchan.vcm)": np.full_like(time, 0.8),
-        "v(sig)": signal, "v(vdd)": np.full_like(time, 1.8), "v(vref_src)": np.full_like(time, VREF),
+        "v(xchan.aoutp)": output_cm + amp / 2, "v(xchan.aoutn)": output_cm - amp / 2,
+        "v(xchan.vcm)": np.full_like(time, 0.8), "v(sig)": signal,
+        "v(membrane)": input_cm + 0.02, "v(xchan.dummy)": input_cm - 0.02, "v(vdd)": np.full_like(time, 1.8), "v(vref_src)": np.full_like(time, VREF),
         "i(vdd)": np.full_like(time, -0.3e-3), "i(vref)": np.full_like(time, -0.1e-3),
         "i(vcf)": -CF * np.gradient(ramp, time), "v(cf_drive)": ramp,
         "v(done)": np.where(time > done_at, 1.8, 0.0), "v(oor)": np.zeros_like(time), "v(sign)": np.zeros_like(time),
@@ -109,9 +117,43 @@ def test_settling_leaves_out_steps_below_20_mv():
     assert small["settle_error_pct"] == pytest.approx(math.exp(-cf.SETTLE_AT / TAU) * 100, rel=0.05)
 
 
+def test_input_cm_drift_of_a_known_slope():
+    assert cf.figures(channel(cm_slopes=(4.0, 4.0)))["input_cm_drift_v_per_s"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_input_cm_drift_takes_the_worse_phase_in_both_orders():
+    assert cf.figures(channel(cm_slopes=(2.0, -7.0)))["input_cm_drift_v_per_s"] == pytest.approx(-7.0, rel=1e-3)
+    assert cf.figures(channel(cm_slopes=(-7.0, 2.0)))["input_cm_drift_v_per_s"] == pytest.approx(-7.0, rel=1e-3)
+
+
+def test_output_cm_alternation_and_offset():
+    found = cf.figures(channel(cm_levels=(0.03, -0.01)))
+    assert found["output_cm_alternation_mv"] == pytest.approx(40.0, rel=1e-3)
+    assert found["output_cm_offset_mv"] == pytest.approx(10.0, rel=1e-3)
+    swapped = cf.figures(channel(cm_levels=(-0.01, 0.03)))
+    assert swapped["output_cm_alternation_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_missing_input_node_fails():
+    columns = channel()
+    del columns["v(xchan.dummy)"]
+    with pytest.raises(cf.FigureError):
+        cf.figures(columns)
+
+
 def test_round_trip_through_a_file(tmp_path):
     path = tmp_path / "channel.dat"
     write(path, channel(plus_error=-0.02))
+    assert cf.figures(cf.read_columns(str(path)))["gain_error_pct"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_repeated_time_point_is_read_once(tmp_path):
+    columns = channel(plus_error=-0.02)
+    at = np.searchsorted(columns["time"], 1.5e-6)
+    for name in NAMES:
+        columns[name] = np.insert(columns[name], at, columns[name][at])
+    path = tmp_path / "channel.dat"
+    write(path, columns)
     assert cf.figures(cf.read_columns(str(path)))["gain_error_pct"] == pytest.approx(-2.0, abs=0.01)
 
 
