@@ -67,8 +67,10 @@ Adac     [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d don
 
 * KLU, with steps of up to 100 ns between the edges: without a maximum
 * step ngspice holds every step to the 20 ns print step, and with that cap
-* KLU stopped one run at fs_hot and +0.9 pF (design note 28)
-.options klu
+* KLU stopped one run at fs_hot and +0.9 pF (design note 28). A charge
+* tolerance of 0.1 fC lets the steps grow through the drive edges, where
+* the extracted nodes' tiny charges held them to picoseconds (note 29).
+.options klu chgtol=1e-13
 .control
 tran 20n 226u 0 100n uic
 set wr_singlescale

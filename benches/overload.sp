@@ -49,7 +49,8 @@ Xcfref   cf_drive  kaptrim_bench_cf_reference
 * Samples sit 100 ns ahead of the CLK edges: before the overload, after it
 * at zero, and with the step two periods after it was applied.
 .save v(outp) v(outn) i(Vcf)
-.options klu
+* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29)
+.options klu chgtol=1e-13
 .tran 20n 120.5u 0 100n uic
 .meas tran cf_charge  integ i(Vcf) from=0.9u to=2.1u
 .meas tran before_a   find v(outp,outn) at=44.9u

@@ -43,9 +43,8 @@ Xcfref   cf_drive  kaptrim_bench_cf_reference
 * ----------------------------------------------------------------------------
 
 .save v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) i(Vcf)
-* KLU solves the extracted core in about 30 % less time than the
-* default Sparse 1.3; this deck runs no .noise, which KLU breaks
-.options klu
+* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29)
+.options klu chgtol=1e-13
 .tran 20n 80.5u uic
 .meas tran cf_charge   integ i(Vcf) from=0.9u to=2.1u
 .meas tran outp_a      find v(outp) at=74.9u
