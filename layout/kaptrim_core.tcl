@@ -122,7 +122,7 @@ proc draw_core {} {
         tap_trunk $xt $xsw $ysw
 
         # feedback capacitors' top, on fourth metal into the array
-        set xc [expr {$side * 23.675}]
+        set xc [expr {$x_cf + [lindex $pin_at(kaptrim_feedback_caps,$net) 1]}]
         set yc [leaf_y kaptrim_feedback_caps $net $y_cf]
         tap_trunk $xt [expr {$side * 27.0}] $yc
         via3 [expr {$side * 27.0}] $yc
@@ -261,11 +261,19 @@ proc draw_core {} {
         tap_trunk $xt $xsw $ysw
 
         # feedback capacitors' bottom, on second metal out of the array
-        set xc [expr {$side * 24.275}]
+        set pin [expr {$side < 0 ? "OUTN" : "OUTP"}]
+        set xc [expr {$x_cf + [lindex $pin_at(kaptrim_feedback_caps,$pin) 1]}]
         set yc [expr {$y_cf + ($side < 0 ? 8.0 : 7.4)}]
         wire m2 0.28 $xc $yc [expr {$side * 27.0}] $yc
         via2 [expr {$side * 27.0}] $yc v h
         tap_trunk $xt [expr {$side * 27.0}] $yc
+
+        # VSS line from the inner shield between the capacitors' two taps.
+        # Without it the taps couple about 3 fF input to output over their
+        # 70 um run, which the extraction keeps fixed over the MIM corners.
+        set y_cap_top [leaf_y kaptrim_feedback_caps [expr {$side < 0 ? "INP" : "INN"}] $y_cf]
+        set y_shield [expr {($yc + $y_cap_top) / 2.0}]
+        tap_trunk [expr {$side * $x_inner}] [expr {$side * 27.5}] $y_shield
     }
 
     # demodulator and CMFB inputs

@@ -7,7 +7,8 @@
 # for the parent to tie to VSS at its lower left corner. Tops join on fourth
 # metal in the gaps between rows, bottoms on second metal under the rows. The
 # middle gap is cf_spread taller than the others, for a line of each input.
-set cf_unit    4.62
+# The unit is sized with the core's wiring, about 10 fF a side, included.
+set cf_unit    4.73
 set cf_pitch_x 7.9
 set cf_pitch_y 6.4
 set cf_spread  0.8
@@ -18,11 +19,20 @@ set cf_pattern {
     {D D D D D D}
 }
 
+# Each unit's top plate is contacted by one minimum strip down its middle
+# instead of the generator's full square. Magic extracts fourth metal over
+# the bottom plate as plain overlap on top of the MIM model, about 4 % of the
+# unit, and that share does not follow the MIM corner.
+proc feedback_unit {x y size} {
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $size l $size nx 1 ny 1 ccov 1]]
+    place_generated sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters [expr {$x + 0.73}] $y
+}
+
 proc draw_feedback_caps {} {
     global cf_unit cf_pitch_x cf_pitch_y cf_spread cf_pattern
     start_cell kaptrim_feedback_caps
     set half [expr {$cf_unit / 2.0}]
-    set top_reach [expr {$half - 0.195}]
     set rows [llength $cf_pattern]
     set columns [llength [lindex $cf_pattern 0]]
     set x_last [expr {($columns - 1) * $cf_pitch_x}]
@@ -36,9 +46,9 @@ proc draw_feedback_caps {} {
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $cf_pitch_x}]
             set y [lindex $row_y $row]
-            mim $x $y $cf_unit
+            feedback_unit $x $y $cf_unit
             if {[lindex $cf_pattern $row $column] eq "D"} {
-                rect m4 [expr {$x + $top_reach - 0.1}] [expr {$y - 1.0}] [expr {$x + $half + 1.2}] [expr {$y + 1.0}]
+                rect m4 [expr {$x - 0.165}] [expr {$y - 1.0}] [expr {$x + $half + 1.2}] [expr {$y + 1.0}]
             }
         }
     }
@@ -68,7 +78,7 @@ proc draw_feedback_caps {} {
     set y_line(INN,1) [expr {$y_middle - 0.4}]
     set y_line(INP,2) [expr {$y_middle + 0.4}]
     set y_line(INN,2) [expr {([lindex $row_y 2] + [lindex $row_y 3]) / 2.0}]
-    set stub_half 1.2
+    set stub_half 0.17
     for {set row 1} {$row < $rows - 1} {incr row} {
         set y [lindex $row_y $row]
         set xs(INP) {}
