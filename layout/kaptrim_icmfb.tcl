@@ -69,6 +69,52 @@ proc lane {x y_bus y} {
     wire m4 0.4 $x $y_bus $x $y
 }
 
+# Late release of the hold's shorts, east of the lanes on the rows of the
+# pair stage. RESETB starts a current-starved inverter whose pull-down is a
+# long nfet on VBT and whose output SLOW carries a MOS capacitor, so SLOW
+# falls about 1 us after the amplifier's reset switches open. Its pull-up is
+# long too, because a short lvt pfet leaks more than the starved current at
+# fs_hot. Two inverters
+# square it into SHORTB and SHORT for the pfet and nfet shorts. The buses of
+# SERVO, QUIET, VBT, HOLD, RESETB and VCM run on from the pair stage.
+proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
+    set x_end 77.0
+    set buses [dict create \
+        SERVO [dict get $lower SERVO]  QUIET [dict get $lower QUIET] \
+        VBT [dict get $lower VBT]      HOLD [dict get $lower HOLD] \
+        RESETB [dict get $lower RESETB] \
+        STARVE 15.4  SLOW 16.1  SHORT 16.8  VCM [dict get $upper VCM]  SHORTB $y_shortb]
+
+    # nfet row
+    routed_device n 51.0 0 0.42 0.15 1 {SLOW STARVE} {RESETB} $buses VSS $y_vss
+    routed_device n 54.0 0 0.42 2 1 {STARVE VSS} {VBT} $buses VSS $y_vss
+    routed_device n 59.5 0 6 6 1 {VSS VSS} {SLOW} $buses VSS $y_vss
+    routed_device n 65.0 0 0.42 0.15 1 {SHORTB VSS} {SLOW} $buses VSS $y_vss
+    routed_device n 67.0 0 0.42 0.15 1 {SHORT VSS} {SHORTB} $buses VSS $y_vss
+    routed_device n 70.0 0 1 0.35 1 {SERVO HOLD} {SHORT} $buses VSS $y_vss
+    routed_device n 73.0 0 1 0.35 1 {QUIET VCM} {SHORT} $buses VSS $y_vss
+    tap p 48.5 [expr {$y_vss - 0.205}] $x_end [expr {$y_vss + 0.205}]
+    rect m1 37.5 [expr {$y_vss - 0.24}] $x_end [expr {$y_vss + 0.24}]
+
+    # pfet row in a well of its own on VDD
+    routed_device p 50.28 $y_p 0.42 1 1 {SLOW VDD} {RESETB} $buses VDD $y_vdd
+    routed_device p 54.0 $y_p 1 0.35 1 {SHORTB VDD} {SLOW} $buses VDD $y_vdd
+    routed_device p 57.0 $y_p 1 0.35 1 {SHORT VDD} {SHORTB} $buses VDD $y_vdd
+    rect nwell 48.6 [expr {$y_p - 0.9}] 59.0 [expr {$y_vdd + 0.4}]
+    tap n 49.2 [expr {$y_vdd - 0.205}] 58.8 [expr {$y_vdd + 0.205}]
+    rect m1 28.8 [expr {$y_vdd - 0.24}] 58.8 [expr {$y_vdd + 0.24}]
+
+    # buses: the pair stage's run on from their lanes or ends, the rest are local
+    foreach net {SERVO QUIET HOLD RESETB VCM} {
+        wire m3 0.34 [dict get $lanes $net] [dict get $buses $net] $x_end [dict get $buses $net]
+    }
+    wire m3 0.34 42.8 [dict get $buses VBT] $x_end [dict get $buses VBT]
+    wire m3 0.34 30.5 $y_shortb $x_end $y_shortb
+    foreach net {STARVE SLOW SHORT} {
+        wire m3 0.34 49.0 [dict get $buses $net] $x_end [dict get $buses $net]
+    }
+}
+
 # The pair stage: nfets on a row above the VSS rail with their contacts on
 # top, the mirror and its cascodes in the VDD well above with theirs
 # underneath, and a channel of buses between, the nfets' nets in its lower
@@ -113,9 +159,12 @@ proc draw_icmfb {} {
     tap n -0.4 [expr {$y_vdd - 0.205}] 28.8 [expr {$y_vdd + 0.205}]
     rect m1 -0.4 [expr {$y_vdd - 0.24}] 28.8 [expr {$y_vdd + 0.24}]
 
-    # reset pfets in wells at their body nets: M25 on HOLD, M28 on QUIET
+    # reset pfets in wells at their body nets: M25 on HOLD, M28 on QUIET,
+    # gated by SHORTB on a line of its own under the pfet row
+    set y_shortb 22.4
+    set upper_shorts [dict merge $upper [dict create SHORTB $y_shortb]]
     foreach x {31.5 36.0} nets {{SERVO HOLD} {QUIET VCM}} body {1 0} {
-        set device [routed_device p $x $y_p 1 0.35 1 $nets {RESETB} $upper NONE 0]
+        set device [routed_device p $x $y_p 1 0.35 1 $nets {SHORTB} $upper_shorts NONE 0]
         set y_tap [expr {$y_p + 1.2}]
         rect nwell [expr {$x - 1.2}] [expr {$y_p - 0.9}] [expr {$x + 1.2}] [expr {$y_tap + 0.4}]
         tap n [expr {$x - 1.0}] [expr {$y_tap - 0.205}] [expr {$x + 1.0}] [expr {$y_tap + 0.205}]
@@ -133,6 +182,8 @@ proc draw_icmfb {} {
         lane [dict get $lanes $net] [dict get $lower $net] [dict get $upper $net]
         via3 [dict get $lanes $net] [dict get $upper $net]
     }
+
+    draw_release $lower $upper $lanes $y_vss $y_p $y_vdd $y_shortb
 
     # filter pseudo-resistors: HOLD to SERVO and VCM to QUIET, lifted clear of
     # the rows where INN and INJN leave to the right
@@ -200,13 +251,26 @@ proc draw_icmfb {} {
     wire m4 0.4 -11.0 32.0 -11.0 58.4
     wire m4 0.4 [expr {[lindex $x_columns 0] - 2.0}] 45.8 42.5 45.8
 
-    # C1 and C10, bottoms to VSS over the top
-    set y_top [expr {$y_filter + 94.0}]
+    # C1 and C10, bottoms to VSS over the top. C1 has three more units in a
+    # row above, their tops joined by a third-metal line under the row.
+    set y_row [expr {$y_caps + 42.0}]
+    set y_join [expr {$y_filter + 94.5}]
+    set y_top [expr {$y_row + 24.0}]
     foreach x [list $x_c1 $x_c10] {
         mim $x $y_caps 31.5
         set x_strip [expr {$x + 15.75 + 1.4}]
         wire m4 0.48 $x_strip [expr {$y_caps + 10.0}] $x_strip $y_top
     }
+    set x_row [list [expr {$x_c1 - 37.0}] $x_c1 $x_c10]
+    foreach x $x_row {
+        mim $x $y_row 31.5
+        set x_strip [expr {$x + 15.75 + 1.4}]
+        wire m4 0.48 $x_strip [expr {$y_row + 10.0}] $x_strip $y_top
+        via3 $x $y_join
+        wire m4 0.4 $x $y_join $x [expr {$y_row - 10.0}]
+    }
+    wire m3 0.34 [lindex $x_row 0] $y_join [lindex $x_row end] $y_join
+    wire m4 0.4 $x_c1 [expr {$y_filter + 90.5}] $x_c1 $y_join
     set x_vss -13.0
     wire m4 0.6 $x_vss $y_top [expr {$x_c10 + 17.15}] $y_top
     wire m4 0.6 $x_vss $y_vss $x_vss $y_top

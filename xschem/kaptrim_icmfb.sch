@@ -145,10 +145,10 @@ C {devices/lab_pin.sym} 1480 1400 0 1 {name=l94 sig_type=std_logic lab=SERVO}
 T {ties the servo gate to HOLD at low frequency, so HOLD rests near VCM} 1490 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M25 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 sig_type=std_logic lab=SERVO}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=SHORTB}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l97 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l98 sig_type=std_logic lab=HOLD}
-T {recentres HOLD during reset, body on HOLD so that no junction leaks SERVO to a rail} 90 1580 0 0 0.2 0.2 {}
+T {recentres HOLD during reset, body on HOLD so that no junction leaks SERVO to a rail; opens with SHORTB, after the reset switches} 90 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=M26 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l99 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l100 sig_type=std_logic lab=RESET}
@@ -159,10 +159,10 @@ C {devices/lab_pin.sym} 1420 1570 0 1 {name=l103 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l104 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C1 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C1 W=31.5 L=31.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l107 sig_type=std_logic lab=SERVO}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {2 pF, servo below 3 kHz at ff_hot} 90 1780 0 0 0.2 0.2 {}
+T {8 pF in four units, so SERVO barely follows the HOLD step of the final release} 90 1780 0 0 0.2 0.2 {}
 C {xschem/kaptrim_pseudores_filter.sym} 700 1800 0 0 {name=X2}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l109 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 780 1800 0 1 {name=l110 sig_type=std_logic lab=QUIET}
@@ -173,10 +173,10 @@ C {devices/lab_pin.sym} 1400 1830 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {2 pF} 1490 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M28 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l113 sig_type=std_logic lab=QUIET}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l114 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l114 sig_type=std_logic lab=SHORTB}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l115 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l116 sig_type=std_logic lab=QUIET}
-T {charges QUIET during reset} 90 1980 0 0 0.2 0.2 {}
+T {charges QUIET during reset, opens late with M25} 90 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1970 0 1 {name=l117 sig_type=std_logic lab=INJP}
 C {devices/lab_pin.sym} 700 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
@@ -202,3 +202,59 @@ C {devices/lab_pin.sym} 700 2430 0 1 {name=l130 sig_type=std_logic lab=HOLD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2400 0 0 {name=C9 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2370 0 1 {name=l131 sig_type=std_logic lab=INJN}
 C {devices/lab_pin.sym} 1400 2430 0 1 {name=l132 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2600 0 0 {name=M29 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l201 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l202 sig_type=std_logic lab=SLOW}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {presets SLOW when reset is asserted; long, because at fs_hot a short lvt pfet leaks more than M31 sinks} 90 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2600 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2570 0 1 {name=l204 sig_type=std_logic lab=SLOW}
+C {devices/lab_pin.sym} 680 2600 0 0 {name=l205 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 720 2630 0 1 {name=l206 sig_type=std_logic lab=STARVE}
+C {devices/lab_pin.sym} 720 2600 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2600 0 0 {name=M31 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2570 0 1 {name=l208 sig_type=std_logic lab=STARVE}
+C {devices/lab_pin.sym} 1380 2600 0 0 {name=l209 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 1420 2630 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 2600 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {starved pull-down, about 0.2 uA from the tail bias, sets the release delay with M32} 1490 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M32 W=6 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l213 sig_type=std_logic lab=SLOW}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {MOS capacitor of 0.3 pF, inverted while SLOW falls from VDD to the next threshold; 0.7 to 1.6 us over the corners} 90 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2800 0 0 {name=M33 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2770 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 2800 0 0 {name=l217 sig_type=std_logic lab=SLOW}
+C {devices/lab_pin.sym} 720 2830 0 1 {name=l218 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 720 2800 0 1 {name=l219 sig_type=std_logic lab=VDD}
+T {squares SLOW} 790 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2800 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l220 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=l221 sig_type=std_logic lab=SLOW}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 2800 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=M35 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l225 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l226 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3000 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2970 0 1 {name=l228 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 680 3000 0 0 {name=l229 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 720 3030 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 3000 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3000 0 0 {name=M37 W=1 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2970 0 1 {name=l232 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=l233 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 1420 3030 0 1 {name=l234 sig_type=std_logic lab=SERVO}
+C {devices/lab_pin.sym} 1420 3000 0 1 {name=l235 sig_type=std_logic lab=VSS}
+T {beside M25, so HOLD and SERVO meet at any level} 1490 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3200 0 0 {name=M38 W=1 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l236 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l237 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l238 sig_type=std_logic lab=QUIET}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l239 sig_type=std_logic lab=VSS}
+T {beside M28} 90 3180 0 0 0.2 0.2 {}
