@@ -76,14 +76,15 @@ proc lane {x y_bus y} {
 # long too, because a short lvt pfet leaks more than the starved current at
 # fs_hot. Two inverters
 # square it into SHORTB and SHORT for the pfet and nfet shorts. The buses of
-# SERVO, QUIET, VBT, HOLD, RESETB and VCM run on from the pair stage.
+# VBT, RESETB, HOLD, SERVO, QUIET and VCM run on from the pair stage, the
+# last four from the upper channel, which keeps them clear of the INN run.
 proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
     set x_end 77.0
     set buses [dict create \
-        SERVO [dict get $lower SERVO]  QUIET [dict get $lower QUIET] \
-        VBT [dict get $lower VBT]      HOLD [dict get $lower HOLD] \
-        RESETB [dict get $lower RESETB] \
-        STARVE 15.4  SLOW 16.1  SHORT 16.8  VCM [dict get $upper VCM]  SHORTB $y_shortb]
+        VBT [dict get $lower VBT]  RESETB [dict get $lower RESETB] \
+        STARVE 15.4  SLOW 16.1  SHORT 16.8 \
+        HOLD [dict get $upper HOLD]  SERVO [dict get $upper SERVO] \
+        QUIET [dict get $upper QUIET]  VCM [dict get $upper VCM]  SHORTB $y_shortb]
 
     # nfet row
     routed_device n 51.0 0 0.42 0.15 1 {SLOW STARVE} {RESETB} $buses VSS $y_vss
@@ -128,9 +129,10 @@ proc draw_icmfb {} {
     set y_vss -5.9
     set y_p 26.8
     set y_vdd 31.7
-    # INP and INN flank VBNI and sit below every net with a lane, so that
-    # their neighbours match and no lane crosses INN on its way out.
-    set lower [bus_stack {SENSE INP VBNI INN REFERENCE SERVO QUIET TAILI VBT HOLD MIRROR RESETB RESET} 6.0]
+    # INP and INN sit between bias buses (VBT, VBNI, QUIET), so that their
+    # neighbours are quiet and alike, and below every net with a lane, so
+    # that no lane crosses INN on its way out.
+    set lower [bus_stack {VBT INP VBNI INN QUIET SENSE REFERENCE SERVO TAILI HOLD MIRROR RESETB RESET} 6.0]
     set upper [bus_stack {MIRRORTOP HOLDTOP MIRROR VBPC HOLD RESETB RESET SERVO QUIET VCM} 15.4]
 
     # nfet row
@@ -237,7 +239,11 @@ proc draw_icmfb {} {
     set pattern {{A B B A} {B A A B}}
     set y_rows {39.5 52.1}
     set x_columns {-5.0 8.0 21.0 34.0}
-    rect m3 -10.7 33.8 41.16 57.8
+    # The plate is split under the INJN strap and joined at its left end,
+    # so the strap sees two plate edges as the INJP ring does.
+    rect m3 -10.7 33.8 41.16 45.2
+    rect m3 -10.7 46.4 41.16 57.8
+    rect m3 -10.7 45.2 -7.7 46.4
     foreach row {0 1} y $y_rows {
         foreach column {0 1 2 3} x $x_columns {
             mim $x $y 11
