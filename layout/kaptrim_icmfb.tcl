@@ -75,16 +75,15 @@ proc lane {x y_bus y} {
 # falls about 1 us after the amplifier's reset switches open. Its pull-up is
 # long too, because a short lvt pfet leaks more than the starved current at
 # fs_hot. Two inverters
-# square it into SHORTB and SHORT for the pfet and nfet shorts. The buses of
-# VBT, RESETB, HOLD, SERVO, QUIET and VCM run on from the pair stage, the
-# last four from the upper channel, which keeps them clear of the INN run.
+# square it into SHORTB for both pfet shorts and SHORT for the nfet short. The buses of
+# VBT, RESETB, HOLD and SERVO run on from the pair stage, the last two from
+# the upper channel, which keeps them clear of the INN run.
 proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
-    set x_end 77.0
+    set x_end 74.0
     set buses [dict create \
         VBT [dict get $lower VBT]  RESETB [dict get $lower RESETB] \
         STARVE 15.4  SLOW 16.1  SHORT 16.8 \
-        HOLD [dict get $upper HOLD]  SERVO [dict get $upper SERVO] \
-        QUIET [dict get $upper QUIET]  VCM [dict get $upper VCM]  SHORTB $y_shortb]
+        HOLD [dict get $upper HOLD]  SERVO [dict get $upper SERVO]  SHORTB $y_shortb]
 
     # nfet row
     routed_device n 51.0 0 0.42 0.15 1 {SLOW STARVE} {RESETB} $buses VSS $y_vss
@@ -93,7 +92,6 @@ proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
     routed_device n 65.0 0 0.42 0.15 1 {SHORTB VSS} {SLOW} $buses VSS $y_vss
     routed_device n 67.0 0 0.42 0.15 1 {SHORT VSS} {SHORTB} $buses VSS $y_vss
     routed_device n 70.0 0 1 0.35 1 {SERVO HOLD} {SHORT} $buses VSS $y_vss
-    routed_device n 73.0 0 1 0.35 1 {QUIET VCM} {SHORT} $buses VSS $y_vss
     tap p 48.5 [expr {$y_vss - 0.205}] $x_end [expr {$y_vss + 0.205}]
     rect m1 37.5 [expr {$y_vss - 0.24}] $x_end [expr {$y_vss + 0.24}]
 
@@ -106,7 +104,7 @@ proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
     rect m1 28.8 [expr {$y_vdd - 0.24}] 58.8 [expr {$y_vdd + 0.24}]
 
     # buses: the pair stage's run on from their lanes or ends, the rest are local
-    foreach net {SERVO QUIET HOLD RESETB VCM} {
+    foreach net {SERVO HOLD RESETB} {
         wire m3 0.34 [dict get $lanes $net] [dict get $buses $net] $x_end [dict get $buses $net]
     }
     wire m3 0.34 42.8 [dict get $buses VBT] $x_end [dict get $buses VBT]

@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 20 2030 0 1 {name=l113 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l114 sig_type=std_logic lab=SHORTB}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l115 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l116 sig_type=std_logic lab=QUIET}
-T {charges QUIET during reset, opens late with M25} 90 1980 0 0 0.2 0.2 {}
+T {charges QUIET during reset, opens late with M25; QUIET and VCM stay near 0.8 V, where this pfet conducts at every corner, so it has no nfet beside it: an nfet junction on QUIET drains it through the filter in the operating points at ss_cold} 90 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1970 0 1 {name=l117 sig_type=std_logic lab=INJP}
 C {devices/lab_pin.sym} 700 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
@@ -252,9 +252,3 @@ C {devices/lab_pin.sym} 1380 3000 0 0 {name=l233 sig_type=std_logic lab=SHORT}
 C {devices/lab_pin.sym} 1420 3030 0 1 {name=l234 sig_type=std_logic lab=SERVO}
 C {devices/lab_pin.sym} 1420 3000 0 1 {name=l235 sig_type=std_logic lab=VSS}
 T {beside M25, so HOLD and SERVO meet at any level} 1490 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3200 0 0 {name=M38 W=1 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l236 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l237 sig_type=std_logic lab=SHORT}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l238 sig_type=std_logic lab=QUIET}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l239 sig_type=std_logic lab=VSS}
-T {beside M28} 90 3180 0 0 0.2 0.2 {}
