@@ -88,7 +88,7 @@ proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
     # nfet row
     routed_device n 51.0 0 0.42 0.15 1 {SLOW STARVE} {RESETB} $buses VSS $y_vss
     routed_device n 54.0 0 0.42 2 1 {STARVE VSS} {VBT} $buses VSS $y_vss
-    routed_device n 59.5 0 6 6 1 {VSS VSS} {SLOW} $buses VSS $y_vss
+    routed_device n 59.5 0 6 4 1 {VSS VSS} {SLOW} $buses VSS $y_vss
     routed_device n 65.0 0 0.42 0.15 1 {SHORTB VSS} {SLOW} $buses VSS $y_vss
     routed_device n 67.0 0 0.42 0.15 1 {SHORT VSS} {SHORTB} $buses VSS $y_vss
     routed_device n 70.0 0 1 0.35 1 {SERVO HOLD} {SHORT} $buses VSS $y_vss
@@ -163,8 +163,8 @@ proc draw_icmfb {} {
     # gated by SHORTB on a line of its own under the pfet row
     set y_shortb 22.4
     set upper_shorts [dict merge $upper [dict create SHORTB $y_shortb]]
-    foreach x {31.5 36.0} nets {{SERVO HOLD} {QUIET VCM}} body {1 0} {
-        set device [routed_device p $x $y_p 1 0.35 1 $nets {SHORTB} $upper_shorts NONE 0]
+    foreach x {31.5 36.0} w {1 0.42} nets {{SERVO HOLD} {QUIET VCM}} body {1 0} {
+        set device [routed_device p $x $y_p $w 0.35 1 $nets {SHORTB} $upper_shorts NONE 0]
         set y_tap [expr {$y_p + 1.2}]
         rect nwell [expr {$x - 1.2}] [expr {$y_p - 0.9}] [expr {$x + 1.2}] [expr {$y_tap + 0.4}]
         tap n [expr {$x - 1.0}] [expr {$y_tap - 0.205}] [expr {$x + 1.0}] [expr {$y_tap + 0.205}]

@@ -171,12 +171,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1800 0 0 {name=C10 W=31.5 L=31.5 MF=1 mod
 C {devices/lab_pin.sym} 1400 1770 0 1 {name=l111 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} 1400 1830 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {2 pF} 1490 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M28 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M28 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l113 sig_type=std_logic lab=QUIET}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l114 sig_type=std_logic lab=SHORTB}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l115 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l116 sig_type=std_logic lab=QUIET}
-T {charges QUIET during reset, opens late with M25; QUIET and VCM stay near 0.8 V, where this pfet conducts at every corner, so it has no nfet beside it: an nfet junction on QUIET drains it through the filter in the operating points at ss_cold} 90 1980 0 0 0.2 0.2 {}
+T {charges QUIET during reset, opens late with M25; smallest size, because its kick on QUIET moves the inputs' CM by twice as much; QUIET and VCM stay near 0.8 V, where this pfet conducts at every corner, so it has no nfet beside it: an nfet junction on QUIET drains it through the filter in the operating points at ss_cold} 90 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1970 0 1 {name=l117 sig_type=std_logic lab=INJP}
 C {devices/lab_pin.sym} 700 2030 0 1 {name=l118 sig_type=std_logic lab=HOLD}
@@ -219,12 +219,12 @@ C {devices/lab_pin.sym} 1380 2600 0 0 {name=l209 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1420 2630 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 2600 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {starved pull-down, about 0.2 uA from the tail bias, sets the release delay with M32} 1490 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M32 W=6 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M32 W=6 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2770 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 2800 0 0 {name=l213 sig_type=std_logic lab=SLOW}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l215 sig_type=std_logic lab=VSS}
-T {MOS capacitor of 0.3 pF, inverted while SLOW falls from VDD to the next threshold; 0.7 to 1.6 us over the corners} 90 2780 0 0 0.2 0.2 {}
+T {MOS capacitor of 0.2 pF, inverted while SLOW falls from VDD to the next threshold; 0.5 to 1.2 us over the corners, so the shorts' kick has settled 2.5 us after the first edge at ss_cold} 90 2780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2800 0 0 {name=M33 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 2770 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 2800 0 0 {name=l217 sig_type=std_logic lab=SLOW}
