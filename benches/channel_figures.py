@@ -207,10 +207,12 @@ def figures(data):
     if errors[0]:
         result["settle_zero_error_pct"] = max(errors[0]) * 100
 
-    # inputs' common mode on the zero-signal plateau after the final release,
-    # taken at the ends of the half periods so the edges' own steps drop out
+    # inputs' common mode on the zero-signal plateau, taken at the ends of the
+    # half periods so the edges' own steps drop out, from the second period
+    # after the final release so the hold's own release step drops out too
     input_cm = (column(data, "v(membrane)") + column(data, "v(xchan.dummy)")) / 2
-    result["input_cm_drift_v_per_s"] = worst(phase_slopes(time, input_cm, edges, t0, t1))
+    period = 2 * float(np.median(np.diff(edges)))
+    result["input_cm_drift_v_per_s"] = worst(phase_slopes(time, input_cm, edges, t0 + period, t1))
 
     # output common mode at the ends of the half periods after trim: its
     # difference between the phase with PLATE1 high and the one with it low

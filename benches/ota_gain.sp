@@ -1,6 +1,6 @@
 kaptrim OTA DC gain over the output swing
 * ----------------------------------------------------------------------------
-* ota_gain.sp  open-loop DC gain of kaptrim_ota, +-0.35 V a side
+* ota_gain.sp  open-loop DC gain of kaptrim_ota over the settled swing
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=1.2
@@ -32,17 +32,21 @@ Einp     inp 0  value = {2*vref/3 + v(vid)/2}
 Einn     inn 0  value = {2*vref/3 - v(vid)/2}
 
 * ----------------------------------------------------------------------------
-* Gain at the centre and at +-0.35 V a side
+* Gain at the centre and at the edges of the settled swing
 * ----------------------------------------------------------------------------
 
+* The swing is 0.40 V a side: 0.33 V of settled full scale (+-160 fF at
+* cap_low, the trim residual's centre offset included) and 0.07 V of output
+* CM offset. The output CM sits up to 53 mV above VCM in one phase at fs_hot
+* in the channel, with 15 mV added for the corners not run there.
 .control
 set num_threads=1
-dc Vtarget -0.72 0.72 0.01
+dc Vtarget -0.9 0.9 0.005
 let vod = v(outp) - v(outn)
 let gain_db = db(deriv(vod) / deriv(v(vid)))
 meas dc gain_centre_db  find gain_db when vod=0
-meas dc gain_high_db    find gain_db when vod=0.7
-meas dc gain_low_db     find gain_db when vod=-0.7
+meas dc gain_high_db    find gain_db when vod=0.8
+meas dc gain_low_db     find gain_db when vod=-0.8
 let ota_gain_min_db = min(gain_centre_db, min(gain_high_db, gain_low_db))
 echo "ota_gain_min_db = $&ota_gain_min_db"
 .endc

@@ -396,3 +396,103 @@ in 460 to 535 s of wall time each, eight side by side. The release bench
 with a 100 ns maximum moved its levels by 2 mV at fs_hot and +160 fF (-3.06 % against -3.12 %) for a
 quarter less CPU, and the offset bench gained a tenth, so both keep the
 20 ns step.
+
+29 Charge tolerance in the transient decks of the extracted core
+================================================================
+
+A channel run spent 83 % of its time points within 100 ns of a clock edge,
+about 440 points an edge, many of them a few picoseconds apart. ngspice's
+rusage for the first 60 us at fs_hot gave 102 s of device loading out of
+142 s, with 27 % of the time points rejected. The steps were held by the
+local truncation error on the extracted nodes' small charges, which the
+default charge tolerance of 10 aC resolves. With `chgtol=1e-13` the same
+60 us took 83 s and 4,790 time points against 8,782.
+
+Whole channel runs at fs_hot and +1.8 pF on copies of one run folder of
+commit 2d5c884 (/usr/bin/time, side by side with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - CPU, s
+     - settling, %
+     - gain error, %
+     - residual, fF
+   * - 1e-14 (default)
+     - 441
+     - 0.1989
+     - -1.7111
+     - 20.010
+   * - 1e-13
+     - 261
+     - 0.1973
+     - -1.7105
+     - 20.010
+   * - 1e-12
+     - 221
+     - 0.2709
+     - -2.0827
+     - 19.939
+
+The channel, offset, release and overload decks run with 0.1 fC. At 1 fC
+the figures move, so that value is not used. The offset bench with 0.1 fC
+read -0.00045 fF nominal and -0.0043 to +0.0050 fF over its 16 samples at
+tt, and the release bench -3.10 % at fs_hot and +160 fF, against -0.0003,
++-0.005 and -3.12 % in the CI run of 5b36ebb. Integration by Gear took 585 s
+against 441 s for the same run, and a larger `trtol` changed nothing. The
+core bench keeps the default, because its Cf row is held to 1 %.
+
+Shortening the offset and release benches' reset from 40 us to 20 us, with
+a 100 ns step cap, moved the release figure at fs_hot from -3.10 % to
+-4.38 %: the feedback pseudo-resistors' inner nodes are still settling
+20 us after power-up at 85 C, and the `integ` of the Cf reference's current
+read 0.45 % low with 100 ns steps. Both decks keep their 40 us reset and
+20 ns steps.
+
+30 Sensor arms in the fixed-code decks
+======================================
+
+The overload bench, a fixed code with the sensor in the channel bench's
+charge form, needed more than 20 CPU minutes for 120 us where the release
+bench, with fixed arms, needed two. With the arms' change made by current
+sources built on the replicas' currents (note 1), 15 us of the fixed-code
+deck did not finish in 70 s, while the same deck with plain arms took 22 s
+and the channel bench with the current sources 32 s. Why the solver
+stalled only with static DAC inputs was not found. The change of each arm
+is now a 1 pF capacitor to a node that a B source holds at
+v(membrane) + (v(plate) - v(membrane))·ΔC/1 pF, which puts ΔC·V on it,
+the same charge form without a current source. The fixed-code deck then
+ran 15 us in 20 s, and the channel run at fs_hot and +1.8 pF read settling
+0.1964 % against 0.1973 %, gain error -1.725 % against -1.711 % and
+residual 20.006 against 20.010 fF (chgtol 1e-13 in both). Every bench takes
+the arms and the Cf reference from benches/bench_parts.spice.
+
+31 Wiring share of the drawn Cf pair
+====================================
+
+The extracted Cf pair held about 18 fF a side of wiring and fringe, which
+the extraction gives at every corner, while the benches' Cf reference
+follows the MIM corner, so the gain rows read about -1.4 % at cap_low and
++1.1 % at cap_high from this alone. The generator draws fourth metal over
+the whole top plate, and Magic extracts it as fourth metal over the third-
+metal bottom plate, 2.26 fF per unit, on top of the kit's MIM model, which
+already holds that area. The top plates are now contacted by one minimum
+strip each and their straps kept off the bottom plates. A VSS line between
+each input's and its output's taps, which ran 70 um side by side, took
+about 2.1 fF a side of input-to-output coupling. The units grew from 4.62 to
+4.73 um, so the pair with its wiring reads 200.7 fF at tt on the extracted
+core. The non-MIM share fell from 18.0 and 18.5 fF to 10.0 and 10.3 fF a
+side.
+
+Fewer, larger units would make the corner error larger, not smaller: the
+kit's MIM model has a perimeter term of 0.03, 0.19 and 0.35 fF/um at
+cap_low, tt and cap_high, so a pair of fewer units follows the corner less
+than the four 4.85 um reference units do. Two units a side with 8 fF of
+wiring were predicted at -1.8 % and +1.2 %. The pair keeps four units a
+side. The wiring is taken as corner-free, as the extraction gives it.
+Predicted against the reference, relative to tt: -0.77 % at cap_low and
++0.59 % at cap_high, against -1.38 % and +1.07 % before. Channel runs at
++0.9 pF (one each, the Cf pair of this note against commit 2d5c884): gain
+error -1.288 % against -1.707 % at fs_hot, +0.512 % against +1.183 % at
+ss_hot, -0.143 % against -0.011 % at tt.

@@ -134,6 +134,14 @@ def test_output_cm_alternation_and_offset():
     assert swapped["output_cm_alternation_mv"] == pytest.approx(40.0, rel=1e-3)
 
 
+def test_input_cm_drift_leaves_out_the_release_step():
+    columns = channel(cm_slopes=(3.0, 3.0))
+    release = (columns["time"] > 130e-6) & (columns["time"] < 140e-6)
+    columns["v(membrane)"][release] -= 2e-3
+    columns["v(xchan.dummy)"][release] -= 2e-3
+    assert cf.figures(columns)["input_cm_drift_v_per_s"] == pytest.approx(3.0, rel=1e-3)
+
+
 def test_missing_input_node_fails():
     columns = channel()
     del columns["v(xchan.dummy)"]
