@@ -496,3 +496,122 @@ Predicted against the reference, relative to tt: -0.77 % at cap_low and
 +0.9 pF (one each, the Cf pair of this note against commit 2d5c884): gain
 error -1.288 % against -1.707 % at fs_hot, +0.512 % against +1.183 % at
 ss_hot, -0.143 % against -0.011 % at tt.
+
+32 Input CM hold after the final release
+========================================
+
+After the final release the settling figure at fs_hot read 0.199 % at
++1.8 pF and 0.268 % at -1.8 pF on the extracted core. The release leaves
+HOLD 60 to 70 mV away from SERVO as it takes up the release's common-mode
+charge. The hold's lvt filter conducts at 85 C with fast PMOS, so SERVO
+followed at 20 to 40 V/s and the hold moved the inputs' CM with it at about
+-12 V/s. The sensor's fixed arms and the on-chip dummy differ by 1.15 pF at
+cap_low, which turns that drift into a differential ramp of about 80 V/s.
+The settling figure allows 0.14 mV over the 2.35 us to the end of a
+zero-signal half period, so the inputs' CM may drift by about 9 V/s, and
+5 V/s leaves 25 % margin.
+
+The hold now releases its two shorts (SERVO to HOLD, QUIET to VCM) about
+0.5 to 1.2 us after the amplifier's reset switches, so SERVO starts from
+HOLD's level after the release. The delay comes from a starved inverter
+whose pull-down runs from the tail bias VBT (0.28 uA at fs_hot) into a
+0.2 pF MOS capacitor, preset by a long pfet during reset, and two inverters
+square it. SERVO's capacitor is four 2 pF MIM units, which slows what the
+filter passes by four. An nfet beside the SERVO-HOLD pfet makes that short
+conduct over the whole range, so no overload leaves HOLD and SERVO apart.
+QUIET keeps a pfet alone at its smallest size, because an nfet's junction
+on QUIET gave gmin a path to VSS through the teraohm filter and railed HOLD
+in the loop bench's operating point at ss_cold, and QUIET sits at VCM,
+where the pfet conducts.
+
+Failures met on the way. A 1/0.35 lvt pfet preset leaked 0.38 uA at fs_hot,
+more than the starved pull-down, so the delay never ended and the gain error
+read -5.2 %; the preset is now 0.42/1. A delay of 1.74 us at ss_cold put the
+shorts' kick on QUIET and HOLD 0.76 us before the first edge's 2.5 us sample,
+and the figure read 0.278 %; the MOS capacitor is now L 4 um and M28 at its
+smallest size. The lvt pfet has no model at L 0.15 um.
+
+Channel runs on the extracted core at +1.8 and -1.8 pF (one each, the layout
+of commit 2050244 with the Cf pair of note 31): settling 0.027 and 0.064 %,
+gain error -1.16 and -1.29 %, inputs' CM drift -1.7 and -2.4 V/s at fs_hot;
+settling 0.0056 %, gain error +0.28 % and drift -0.5 V/s at ss_cold at
++1.8 pF. On the hold's first layout at ff_hot: 0.013 and 0.041 %. In the
+ss_cold run HOLD and SERVO stay within 0.02 mV of each other at every trim
+reset, also after the sign trial's overloads at 0.27 and 0.30 V.
+
+The drift figure is fitted from the second period after the release on,
+because the first half period holds the hold's own settling after its shorts
+open (about 1.1 mV at fs_hot and -1.8 pF); the settling row judges that
+period's edges. HOLD still ramps at 140 to 200 V/s at fs_hot at 226 us,
+because the hold injects through capacitors and has no DC authority over
+the inputs, whose rest point is set by their own leakage. The rest point
+from an operating point with the clocks stopped and the reset released
+(benches/icmfb_rest.sp, gmin 10 fS) is listed below; at tt and ss_cold
+Newton did not converge and at ss_hot the result was not credible, so those
+corners are not shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inputs' CM, V
+     - outputs' CM, V
+     - HOLD, V
+     - SERVO, V
+     - M18 Vds / Vdsat, V
+   * - fs_hot
+     - 0.757
+     - 0.808
+     - 0.833
+     - 0.829
+     - 0.167 / 0.122
+   * - ff_hot
+     - 0.673
+     - 0.808
+     - 0.850
+     - 0.841
+     - 0.239 / 0.119
+
+The hold's devices stay in saturation there. While the inputs move toward
+that point the drift is estimated near 7 V/s at fs_hot (HOLD's ramp through
+the injection capacitors over the inputs' total capacitance); a 1 ms
+fixed-code run to show it was stopped at 275 us after 25 minutes. Both stay
+on the pending list.
+
+Couplings into the inputs from the extraction (DC5), in fF: HOLD to INP and
+INN 53.31 and 55.75 before, 52.69 and 52.12 after, with the hold capacitors'
+bottom plate split under the INJN strap; SENSE 4.42 and 1.24 before, 1.45
+and 1.54 after, with INP and INN now between bias buses.
+
+33 Double-bank output CMFB, left out
+====================================
+
+The single-bank switched-capacitor CMFB makes the output CM alternate by
+phase, 67 mV peak to peak at fs_hot and 18 mV at tt. Most of it came from
+clock coupling: the P1 bus ran beside the CMFB bus, 5.2 fF against 1.0 fF
+from P2. A double-bank CMFB (two banks of 3 x 50 fF a side that take turns
+across CC, P1 and P2 between OUTP and OUTN in the bus stack) took the
+alternation to 0.8 to 1.4 mV at fs_hot and tt, and the core passed DRC and
+LVS with it. It then held the output CM 54 mV above VCM in both phases at
+fs_hot (31 mV at tt), where the single bank's phases sat at +55 and -14 mV.
+An SC CMFB without an integrator leaves the output CM off VCM by the
+difference between VBN and the CMFB voltage that the OTA needs, so this
+offset most likely comes from the bias, not from the bank (not shown by a
+run; a larger bank moved it only from 61 to 54 mV). With the hold of note 32
+the channel at fs_hot and +-1.8 pF read inputs' CM drift -6.1 and -6.5 V/s,
+settling 0.082 and 0.102 %, gain error -3.0 and -3.1 %, against -1.7 and
+-2.4 V/s, 0.027 and 0.064 % and -1.16 and -1.29 % with the single bank. The
+double bank is therefore not in the core, and the alternation stays on the
+pending list until the CMFB's reference follows the OTA's CM control.
+
+A larger extraction also slowed KLU: the first double-bank layout's channel
+run at fs_hot passed 46 CPU minutes unfinished, and a 2.5 us copy needed
+130,314 Newton iterations against 1,770 with Sparse 1.3. With the charge
+tolerance of note 29 and the sensor of note 30 the final double-bank layout
+ran in 308 and 317 s at fs_hot.
+
+The OTA gain bench now sweeps to +-0.40 V a side: 0.33 V of settled full
+scale at +-160 fF at cap_low and 0.07 V for the output CM's excursion (up to
+53 mV at fs_hot). Its least gain over that swing, on the schematic, was
+108.8, 107.5, 89.7, 102.9 and 94.6 dB at tt, ss_cold, ss_hot, ff_hot and
+fs_hot; 80 dB holds to about 0.44 V a side at every corner.

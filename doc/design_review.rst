@@ -43,7 +43,7 @@ covered, with the reason.
      - Gain and function rows at ss_cold on the channel bench. The OTA gain
        bench (row ota_dc_gain) gives the DC gain at the centre and at
        +-0.35 V a side at every corner, and was run once at sf_cold outside
-       CI (section 4).
+       CI (section 5).
    * - DR3
      - Standard-threshold transmission gates near 0.8 V sat in a dead band at
        ss_cold.
@@ -71,7 +71,7 @@ covered, with the reason.
        of the same half period, reltol 1e-4.
      - Channel bench (settle_error_pct, settle_zero_error_pct) and the test
        of the figure script on zero-signal edges that settle worse than the
-       signal edges. The run at reltol 1e-5 is recorded in section 4.
+       signal edges. The run at reltol 1e-5 is recorded in section 5.
    * - DR6
      - The budgets left out the input pair's gate capacitance and took the
        flicker corner at DC.
@@ -95,7 +95,7 @@ covered, with the reason.
        the range at cap_low is stated as unmet.
      - Row dac_reach at tt. The trim testbench checks OUT_OF_RANGE at
        +-2.6 pF. The channel run at ff_hot with 2.4 pF is recorded in
-       section 4.
+       section 5.
 
 2 Cases from a second reading
 =============================
@@ -199,7 +199,7 @@ and their covering tests or runs are listed below.
        sized for 8 aF or less at every corner with 1.0 mW or less at tt.
      - Resolution row and the project's rows resolution_margin (8 aF at
        every corner) and power_budget (1.0 mW at tt); the breakdown and
-       the attempt at 5 aF are recorded in section 4.
+       the attempt at 5 aF are recorded in section 5.
    * - FC6
      - No leakage budget for the MEMBRANE pin.
      - medium
@@ -215,9 +215,81 @@ and their covering tests or runs are listed below.
      - The recorded crossings predate the gain boosters.
      - low
      - The crossings are run again on the final schematics.
-     - Crossing runs in section 4, naming their commit.
+     - Crossing runs in section 5, naming their commit.
 
-4 Runs outside CI
+4 Review of the drawn core
+==========================
+
+The drawn core of commit 55a87d3 was reviewed by reading the layout script,
+the extracted couplings, the decks and the channel waveforms of a CI run,
+and by single-corner runs on copies of the extraction. The findings and
+their covering tests or runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DC1
+     - After the final release the input CM hold's servo moved the inputs'
+       CM by about -12 V/s at fs_hot, which the 1.15 pF sensor-to-dummy
+       imbalance turned into a differential ramp; settling 0.199 % at
+       fs_hot and +1.8 pF.
+     - high
+     - The hold's shorts are released 0.5 to 1.2 us after the reset
+       switches, and SERVO carries 8 pF (design note 32).
+     - Settling row on the extracted core at every corner; row
+       input_cm_drift (5 V/s, channel bench, five baselines, every corner).
+       The rest point after milliseconds is shown at fs_hot and ff_hot
+       only, and the drift after 226 us is not run; both are on the
+       pending list.
+   * - DC2
+     - About a tenth of the drawn Cf was wiring and fringe that does not
+       follow the MIM corner, about -1.4 % of gain at cap_low.
+     - medium
+     - Top plates contacted by a strip, straps off the bottom plates, a VSS
+       line between the taps; 10 fF a side instead of 18 fF. Four units a
+       side are kept, because fewer, larger units follow the corner less
+       (design note 31).
+     - Row core_feedback_capacitance (200.7 fF at tt); gain and function
+       rows at every corner.
+   * - DC3
+     - The hold latched after an overload at ss_cold, and nothing reset it
+       after the trim.
+     - medium
+     - An nfet beside the SERVO-HOLD short, released late with it (design
+       note 32).
+     - Row overload_recovery (overload bench: +80 fF read after a 2 pF step
+       held for three periods, every corner).
+   * - DC4
+     - The output CM alternated by phase, 67 mV peak to peak at fs_hot, and
+       the OTA gain row did not cover the settled full-scale swing.
+     - medium
+     - The OTA gain bench sweeps +-0.40 V a side. A double-bank CMFB removed
+       the alternation but left the CM 54 mV high and broke DC1's drift, so
+       it was left out (design note 33).
+     - Row ota_dc_gain at +-0.40 V a side, every corner. The alternation is
+       printed by the channel bench (output_cm_alternation_mv) and stands on
+       the pending list with no row.
+   * - DC5
+     - HOLD coupled 55.75 fF to INN and 53.31 fF to INP, and SENSE 4.42 and
+       1.24 fF.
+     - low
+     - The hold capacitors' bottom plate is split under the INJN strap, and
+       INP and INN run between bias buses.
+     - Couplings from the extraction recorded in design note 32: HOLD 52.69
+       and 52.12 fF, SENSE 1.45 and 1.54 fF.
+   * - DC6
+     - The README claimed a trim-mismatch record that did not exist.
+     - low
+     - The run was made.
+     - Trim under mismatch in section 5.
+
+5 Runs outside CI
 =================
 
 The runs below were made once with ``signoff sim`` on the schematics and are
