@@ -527,3 +527,15 @@ bench: as extracted 0.197 %, feedback pseudo-resistors precharged 0.189 %,
 no capacitors on the hold's nodes 0.170 %, no capacitors on the feedback
 pseudo-resistors' nodes 0.237 %; the wells shared on HOLD and VCM instead,
 0.225 %; ff_hot as extracted 0.164 %.
+
+Trim under mismatch (DC6)
+-------------------------
+
+The channel bench was run at tt with a +0.9 pF baseline on the extracted
+core of commit 0404142, nominal and 8 fixed-seed mismatch samples (seeds 1
+to 8 of ``signoff sim --samples 8``), outside CI. The search ended at
+code 22 in every sample, as in the nominal run. The residual read 16.57 to
+17.19 fF (sigma 0.19 fF) against 16.83 fF nominal, and the gain error
+-0.43 to -0.16 % against -0.46 %. The output CM offset spread from -7.5 to
++49.7 mV (sigma 19 mV, nominal +18.9 mV), and the power from 0.927 to
+1.003 mW (nominal 0.938 mW). The runs took 257 s of CPU each.
