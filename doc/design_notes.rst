@@ -624,12 +624,14 @@ step for three periods after the release, takes it away and reads +80 fF.
 In the CI run of 0404142 it read +0.33 % or less at tt, ss_cold, ss_hot and
 ff_hot, and -64.8 % at fs_hot. A copy of that run with the nodes saved
 showed the amplifier's outputs at 1.55 and 0.15 V in both phases after the
-overload, with the inputs within a few mV of each other: about 0.3 pC of
-differential charge was lost while the amplifier sat at its rails, and the
-feedback pseudo-resistors take milliseconds to return it. During the
-overload HOLD swung between 0.32 and 1.29 V and ended at 0.40 V against
-0.86 V before, so the hold's own charge moved too, but equally into both
-inputs. The path of the lost charge was not found. With 0.5 pF and 1 pF
+overload, with the inputs within a few mV of each other. Either about
+0.3 pC of differential charge was lost while the amplifier sat at its
+rails, which the feedback pseudo-resistors take milliseconds to return, or
+a loop inside the OTA latched; the OTA's internal nodes were not saved, so
+the run does not tell which. During the overload HOLD swung between 0.32
+and 1.29 V and ended at 0.40 V against 0.86 V before, so the hold's own
+charge moved too, but equally into both inputs, which with the 1.15 pF
+imbalance accounts for about 15 fC, not 0.3 pC. The cause was not found. With 0.5 pF and 1 pF
 steps at fs_hot (one run each, outside CI) the reading was -1.23 % and
 -2.49 %, so the channel recovers from up to 1 pF, six times full scale,
 and not from 2 pF. The row stays on the pending list with its figure.

@@ -159,8 +159,9 @@ and their covering tests or runs are listed below.
        is 0.068 %. On the first extracted core it was 0.97 % at fs_hot
        and 0.33 % at ff_hot, from the wells of the hold's filter
        pseudo-resistors; with those wells shared on the capacitor's side it
-       is 0.197 % and 0.164 % (design note 26), and the settling row is on
-       the pending list.
+       was 0.197 % and 0.164 % (design note 26), and with the input CM
+       hold's late release (DC1, design note 32) it is 0.027 % at fs_hot in
+       the CI run of b129355.
    * - FC2
      - The settling figure skipped the zero-signal edges, where droop is
        largest as a share of the step (0.185 % at fs_hot).
