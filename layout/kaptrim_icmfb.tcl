@@ -72,12 +72,12 @@ proc lane {x y_bus y} {
 # Late release of the hold's shorts, east of the lanes on the rows of the
 # pair stage. RESETB starts a current-starved inverter whose pull-down is a
 # long nfet on VBT and whose output SLOW carries a MOS capacitor, so SLOW
-# falls about 1 us after the amplifier's reset switches open. Its pull-up is
-# long too, because a short lvt pfet leaks more than the starved current at
-# fs_hot. Two inverters
-# square it into SHORTB for both pfet shorts and SHORT for the nfet short. The buses of
-# VBT, RESETB, HOLD and SERVO run on from the pair stage, the last two from
-# the upper channel, which keeps them clear of the INN run.
+# falls 0.5 to 1.2 us after the amplifier's reset switches open. Its pull-up
+# is long too, because a short lvt pfet leaks more than the starved current
+# at fs_hot. Two inverters square it into SHORTB for both pfet shorts and
+# SHORT for the nfet short. The buses of VBT, RESETB, HOLD and SERVO run on
+# from the pair stage, the last two from the upper channel, which keeps them
+# clear of the INN run.
 proc draw_release {lower upper lanes y_vss y_p y_vdd y_shortb} {
     set x_end 74.0
     set buses [dict create \
