@@ -41,13 +41,27 @@ Einn     inn 0  value = {2*vref/3 - v(vid)/2}
 * in the channel, with 15 mV added for the corners not run there.
 .control
 set num_threads=1
-dc Vtarget -0.9 0.9 0.005
+
+* three short sweeps about the points read, each wide enough that deriv's
+* fit is centred on its point
+dc Vtarget -0.02 0.02 0.005
 let vod = v(outp) - v(outn)
 let gain_db = db(deriv(vod) / deriv(v(vid)))
 meas dc gain_centre_db  find gain_db when vod=0
+set gain_centre = "$&gain_centre_db"
+
+dc Vtarget 0.78 0.82 0.005
+let vod = v(outp) - v(outn)
+let gain_db = db(deriv(vod) / deriv(v(vid)))
 meas dc gain_high_db    find gain_db when vod=0.8
+set gain_high = "$&gain_high_db"
+
+dc Vtarget -0.82 -0.78 0.005
+let vod = v(outp) - v(outn)
+let gain_db = db(deriv(vod) / deriv(v(vid)))
 meas dc gain_low_db     find gain_db when vod=-0.8
-let ota_gain_min_db = min(gain_centre_db, min(gain_high_db, gain_low_db))
+
+let ota_gain_min_db = min($gain_centre, min($gain_high, gain_low_db))
 echo "ota_gain_min_db = $&ota_gain_min_db"
 .endc
 .end
