@@ -635,3 +635,29 @@ imbalance accounts for about 15 fC, not 0.3 pC. The cause was not found. With 0.
 steps at fs_hot (one run each, outside CI) the reading was -1.23 % and
 -2.49 %, so the channel recovers from up to 1 pF, six times full scale,
 and not from 2 pF. The row stays on the pending list with its figure.
+
+35 Bench time after the drawn core
+==================================
+
+A channel run on the extracted core spends most of its CPU in the first
+100 ns after each CLK edge, where the clock generator, the drivers and the
+amplifier's step hold the solver to steps of tens of picoseconds, and 72 %
+of it loading the 1,150 transistors' models. With ngspice's device bypass
+(`.options bypass=1`) a run took 25 % less CPU, but the settling figure
+rose from 0.0023 % to 0.065 % at tt and +0.9 pF and from 0.0063 % to
+0.084 % at ss_cold and -1.8 pF, because bypass keeps a device's last
+evaluation while its terminals move by less than reltol of their voltage,
+about 80 uV here. Bypass is therefore not used. The 416 pseudo-resistor
+transistors cost 22 % of a run (measured by putting resistors in their
+place over 40 us), and fewer or shorter lvt pairs would not hold the
+resistance at fs_hot (note 21).
+
+Two block benches were slow for what they measure. The comparator bench
+now clocks the comparator at 500 kHz rather than 100 kHz, with each case
+set 0.6 us before its strobe, because its 0.5 ns step cap over 152 us of
+mostly idle time took 136 s a corner in CI; it now takes about 31 s, and
+every figure at the five corners equals the CI run of b129355 within
+0.005 ns. The OTA gain bench sweeps only 40 mV about each of its three
+reading points (0 and +-0.8 V differential) instead of the whole 1.8 V, and
+reads 108.848, 89.707 and 94.564 dB at tt, ss_hot and fs_hot as before, in
+11 s instead of 112 s.
