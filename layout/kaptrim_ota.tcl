@@ -31,12 +31,17 @@ proc ota_split {nf pieces} {
 # the bounding box, in the cell's own um.
 proc ota_device {type w l nf} {
     global ota_pins
-    set name [string map {. p} [format kaptrim_ota_%s_%g_%g_%d [string index $type 0] $w $l $nf]]
+    set prefix [dict get {nfet n pfet p pfet_hvt h} $type]
+    set name [string map {. p} [format kaptrim_ota_%s_%g_%g_%d $prefix $w $l $nf]]
     if {[info exists ota_pins($name)]} {return $name}
     file delete -force $name.mag
     load $name -silent
     box values 0 0 0 0
-    set device sky130::sky130_fd_pr__${type}_01v8_lvt
+    if {$type eq "pfet_hvt"} {
+        set device sky130::sky130_fd_pr__pfet_01v8_hvt
+    } else {
+        set device sky130::sky130_fd_pr__${type}_01v8_lvt
+    }
     ${device}_draw [dict merge [${device}_defaults] \
         [dict create w $w l $l nf $nf topc 1 botc 0 viagt 100]]
     property FIXED_BBOX ""
@@ -106,30 +111,31 @@ proc draw_ota {} {
     array unset ota_ports
 
     # Sizes, W in um over all fingers; count is the number of input units a side
-    #   role             type  W     L    nf  count
+    #   role             type      W     L    nf  count
     set sizes {
-        input            nfet  12    0.5  2   20
-        tail             nfet  400   1    40  1
-        input_cascode    nfet  100   0.5  10  1
-        fold_source      pfet  660   4    22  1
-        cascode_p        pfet  120   2    12  1
-        cascode_n        nfet  40    1    4   1
-        sink             nfet  8     2    2   1
-        pb_ref_source    pfet  3     4    1   1
-        pb_ref_cascode   pfet  6     2    1   1
-        pb_shift         nfet  8     1    1   1
-        pb_shift_source  nfet  4     4    1   1
-        pb_pair          nfet  4     1    1   1
-        pb_tail          nfet  4     1    1   1
-        pb_load          pfet  4     2    1   1
-        nb_ref_source    nfet  2     1    1   1
-        nb_ref_tail      nfet  1     1    1   1
-        nb_shift         pfet  2     1    1   1
-        nb_shift_source  pfet  3     4    1   1
-        nb_pair          nfet  4     1    1   1
-        nb_tail          nfet  2     1    1   1
-        nb_load          pfet  4     2    1   1
-        booster_cap      mim   6.9   6.9  1   1
+        input            nfet      12    0.5  2   20
+        tail             nfet      400   1    40  1
+        input_cascode    nfet      100   0.5  10  1
+        fold_source      pfet      660   4    22  1
+        cascode_p        pfet      120   2    12  1
+        cascode_n        nfet      40    1    4   1
+        sink             nfet      8     2    2   1
+        pb_ref_source    pfet      3     4    1   1
+        pb_ref_cascode   pfet      6     2    1   1
+        pb_shift         nfet      8     1    1   1
+        pb_shift_source  nfet      4     4    1   1
+        pb_pair          nfet      4     1    1   1
+        pb_tail          nfet      4     1    1   1
+        pb_load          pfet      4     2    1   1
+        nb_ref_source    nfet      2     1    1   1
+        nb_ref_tail      nfet      1     1    1   1
+        nb_shift         pfet      2     1    1   1
+        nb_shift_source  pfet      3     4    1   1
+        nb_pair          nfet      4     1    1   1
+        nb_tail          nfet      2     1    1   1
+        nb_load          pfet      4     2    1   1
+        overload_clamp   pfet_hvt  80    0.5  20  1
+        booster_cap      mim       6.9   6.9  1   1
     }
 
     # Devices
@@ -182,6 +188,8 @@ proc draw_ota {} {
         M71   nb_tail          TBNP    VBT    VSS     VSS
         M72   nb_load          MBNP    MBNP   VDD     VDD
         M73   nb_load          GNP     MBNP   VDD     VDD
+        M74   overload_clamp   VSS     CGPN   OUTN    VDD
+        M75   overload_clamp   VSS     GPP    OUTP    VDD
     }
 
     # Spines, from left to right on the centre line and from the inside
@@ -288,8 +296,9 @@ proc draw_ota {} {
         {nfet {M40 M41 M42 M43 M44 M34} {M47 M48 M49 M50 M51 M35}
             {{VSS} {VBT} {TBPN TBPP} {SHPN SHPP} {SHPR} {MBPN MBPP} {GPN GPP}
              {FOLDN FOLDP} {REFP} {VDD}}} \
-        {pfet {M60 M61 M38 M32} {M67 M68 M39 M33}
-            {{VSS} {SINKN SINKP} {SHNN SHNP} {SHNR} {REFN} {REFP} {VBPC} {VBP} {VDD}}} \
+        {pfet {M60 M61 M38 M32 M74} {M67 M68 M39 M33 M75}
+            {{VSS} {SINKN SINKP} {SHNN SHNP} {SHNR} {REFN} {REFP} {VBPC} {VBP}
+             {OUTN OUTP} {CGPN GPP} {VDD}}} \
         {pfet {M24 M45 M46 M65 M66} {M25 M52 M53 M72 M73}
             {{FOLDN FOLDP} {OUTN OUTP} {CGPN GPP} {GPN -} {MBPN MBPP} {MBNN MBNP}
              {GNN GNP} {VDD}}} \

@@ -491,3 +491,15 @@ C {devices/lab_pin.sym} 2820 1770 0 1 {name=lx990 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 2780 1800 0 0 {name=lx991 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2820 1830 0 1 {name=lx992 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=lx993 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4600 0 0 {name=M74 W=80 L=0.5 nf=20 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4630 0 1 {name=l301 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 4600 0 0 {name=l302 sig_type=std_logic lab=CGPN}
+C {devices/lab_pin.sym} 20 4570 0 1 {name=l303 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 20 4600 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {overload clamp, off in the linear range, where OUTN stays well below CGPN plus an hvt threshold; when an overload drives CGPN to its floor it sinks the whole fold current, so OUTN stops near 1.45 V at fs_hot and the reset switch pfet, gate at VDD, does not leak into INP; 80/0.5 for 200 uA there, hvt for under 1 nA at the edge of the swing at ss_hot} 90 4580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 4600 0 0 {name=M75 W=80 L=0.5 nf=20 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 4630 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 4600 0 0 {name=l306 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} 720 4570 0 1 {name=l307 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 720 4600 0 1 {name=l308 sig_type=std_logic lab=VDD}
+T {same as M74 for OUTP} 790 4580 0 0 0.2 0.2 {}
