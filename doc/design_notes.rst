@@ -634,7 +634,7 @@ charge moved too, but equally into both inputs, which with the 1.15 pF
 imbalance accounts for about 15 fC, not 0.3 pC. The cause was not found. With 0.5 pF and 1 pF
 steps at fs_hot (one run each, outside CI) the reading was -1.23 % and
 -2.49 %, so the channel recovers from up to 1 pF, six times full scale,
-and not from 2 pF. The row stays on the pending list with its figure.
+and not from 2 pF. Note 36 gives the cause and the fix.
 
 35 Bench time after the drawn core
 ==================================
@@ -661,3 +661,38 @@ every figure at the five corners equals the CI run of b129355 within
 reading points (0 and +-0.8 V differential) instead of the whole 1.8 V, and
 reads 108.848, 89.707 and 94.564 dB at tt, ss_hot and fs_hot as before, in
 11 s instead of 112 s.
+
+36 Overload clamps on the amplifier's outputs
+=============================================
+
+The charge lost in the overload of note 34 went through the reset switches.
+In a 2 pF overload at fs_hot each output sat at 1.68 to 1.70 V for half of
+every period, 0.2 V below VDD, where the lvt pfet of each reset switch
+(gate and body at VDD) conducts from the output into the input: 45 to 70 nA,
+0.95 pC into INP and 0.60 pC into INN over the three periods, 0.35 pC of
+difference that the feedback pseudo-resistors take milliseconds to return.
+The nfets and the pseudo-resistors moved less than 6 fC. After the overload
+the amplifier was linear, with the outputs at 1.55 and 0.15 V held by 5 mV
+at its inputs, not latched. With the reset pfets' gates held 0.5 V above
+VDD in a copy of the run, the figure read -1.57 % against -64.8 %.
+
+Each output now has a clamp, a pfet_01v8_hvt of 80/0.5 from the output to
+VSS whose gate is the PMOS cascode's booster output (M74 on OUTN with CGPN,
+M75 on OUTP with GPP). In an overload the booster pulls its output to its
+floor, near 0.3 V, and the clamp then sinks the whole fold current, so the
+output stops near 1.43 V, where the reset pfet leaks 1 nA or less. In the
+linear range the clamp is off; the hvt device draws 0.19 nA at +0.40 V a
+side at ss_hot. A first clamp of standard Vt from the fold node to VSS
+recovered the overload as well but took the OTA gain at ss_hot and
++-0.40 V a side from 89.7 to 77.4 dB, because the booster's output falls at
+the edge of the swing and that device's current then followed the output.
+
+On the extracted core the overload reads -1.65 % at fs_hot (-1.63 % for a
+-2 pF overload), -1.56 % at ff_hot, -0.34 % at tt and +0.31 and +0.33 % at
+ss_cold and ss_hot. At fs_hot and +1.8 pF the channel read settling
+0.024 % against 0.027 %, gain error -1.20 % against -1.16 % and drift
+-1.33 against -1.67 V/s; the OTA gain at ss_hot is 89.4 dB and the least
+phase margin 65.9 deg at fs_hot (one run each, helper clone of 22fb3db).
+During the overload HOLD still swings down to 0.27 to 0.38 V and ends at
+0.75 V, and the outputs still reach 0 V on the low side, where the reset
+nfet leaks 40 pA at fs_hot.
