@@ -263,7 +263,9 @@ their covering tests or runs are listed below.
        after the trim.
      - medium
      - An nfet beside the SERVO-HOLD short, released late with it (design
-       note 32).
+       note 32). The overload bench then showed charge lost through the
+       reset switches' pfets at fs_hot, so hvt clamps keep the outputs
+       below about 1.45 V (design note 36).
      - Row overload_recovery (overload bench: +80 fF read after a 2 pF step
        held for three periods, every corner).
    * - DC4
