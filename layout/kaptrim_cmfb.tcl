@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kaptrim_cmfb.tcl  switched-capacitor output CMFB
+# kaptrim_cmfb.tcl  double-bank switched-capacitor output CMFB
 # ----------------------------------------------------------------------------
 
 # Column of MIM units in parallel from (x, y0) upwards, with its top and
@@ -24,25 +24,35 @@ proc cap_column {x y0 count size pitch x_top x_bottom y_via y_top_bus y_bottom_b
     drop $x_bottom [expr {$y0 - $half}] $y_bottom_bus
 }
 
+# Switches in the row, two banks of four a side
+set cmfb_switches 16
+
 proc draw_cmfb {} {
-    global switch_width switch_left switch_rail_vdd switch_rail_vss
+    global switch_width switch_left switch_rail_vdd switch_rail_vss cmfb_switches
     start_cell kaptrim_cmfb
-    set nets {OUTP OUTN VCM VBN CMFB P1 P2 BOTP TOPP BOTN TOPN}
+    set nets {OUTP OUTN VCM VBN CMFB P1 P2 BOT1P TOP1P BOT2P TOP2P BOT1N TOP1N BOT2N TOP2N}
     set buses [bus_stack $nets -1.9]
     set x1 $switch_left
-    set x2 [expr {$switch_left + 8 * $switch_width}]
+    set x2 [expr {$switch_left + $cmfb_switches * $switch_width}]
+
+    # bank 1 is refreshed in P1 and bank 2 in P2
     switch_row 0 0 {
-        {BOTP VCM P1} {TOPP VBN P1} {BOTP OUTP P2} {TOPP CMFB P2}
-        {BOTN VCM P1} {TOPN VBN P1} {BOTN OUTN P2} {TOPN CMFB P2}
+        {BOT1P VCM P1} {TOP1P VBN P1} {BOT1P OUTP P2} {TOP1P CMFB P2}
+        {BOT2P VCM P2} {TOP2P VBN P2} {BOT2P OUTP P1} {TOP2P CMFB P1}
+        {BOT1N VCM P1} {TOP1N VBN P1} {BOT1N OUTN P2} {TOP1N CMFB P2}
+        {BOT2N VCM P2} {TOP2N VBN P2} {BOT2N OUTN P1} {TOP2N CMFB P1}
     } $buses $x1 $x2
 
-    # capacitors, two switch slots to a column
-    set column 0
-    foreach {count top bottom} {4 TOPP BOTP 2 CMFB OUTP 2 CMFB OUTN 4 TOPN BOTN} {
+    # capacitors, two switch slots to a column, raised clear of the buses;
+    # the two middle slots stay empty
+    set y_caps 13.3
+    foreach {column count top bottom} {
+        0 2 TOP1P BOT1P  1 2 TOP2P BOT2P  2 2 CMFB OUTP
+        5 2 CMFB OUTN    6 2 TOP1N BOT1N  7 2 TOP2N BOT2N
+    } {
         set x [expr {$column * 2 * $switch_width + 2.73}]
-        cap_column $x 10.5 $count 4.85 5.8 $x [expr {$x + 3.2}] 5.9 \
+        cap_column $x $y_caps $count 4.85 5.8 $x [expr {$x + 3.2}] [expr {$y_caps - 4.6}] \
             [dict get $buses $top] [dict get $buses $bottom]
-        incr column
     }
 
     foreach net {OUTP OUTN VCM VBN CMFB P1 P2} {
@@ -51,4 +61,3 @@ proc draw_cmfb {} {
     rails $x1 $x2 $switch_rail_vdd $switch_rail_vss
     save kaptrim_cmfb
 }
-

@@ -96,7 +96,7 @@ proc draw_core {} {
     set x_demod_left  [expr {$x_demod + $switch_left}]
     set x_demod_right [expr {$x_demod_left + 4 * $switch_width}]
     set x_cmfb_left   [expr {$x_cmfb + $switch_left}]
-    set x_cmfb_right  [expr {$x_cmfb_left + 8 * $switch_width}]
+    set x_cmfb_right  [expr {$x_cmfb_left + $::cmfb_switches * $switch_width}]
 
     # inputs: trunks beside the OTA, INP on the left and INN on the right
     foreach side {-1 1} net {INP INN} {
