@@ -114,6 +114,14 @@ Cwe7   xcmfb.x5.enb 0 1f
 Cwe8   xcmfb.x6.enb 0 1f
 Cwe9   xcmfb.x7.enb 0 1f
 Cwe10  xcmfb.x8.enb 0 1f
+Cwe11  xcmfb.x9.enb 0 1f
+Cwe12  xcmfb.x10.enb 0 1f
+Cwe13  xcmfb.x11.enb 0 1f
+Cwe14  xcmfb.x12.enb 0 1f
+Cwe15  xcmfb.x13.enb 0 1f
+Cwe16  xcmfb.x14.enb 0 1f
+Cwe17  xcmfb.x15.enb 0 1f
+Cwe18  xcmfb.x16.enb 0 1f
 
 * charge amplifier, opened at the OTA outputs, at the hold's sense gates and
 * at one booster of each kind

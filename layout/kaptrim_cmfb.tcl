@@ -30,7 +30,11 @@ set cmfb_switches 16
 proc draw_cmfb {} {
     global switch_width switch_left switch_rail_vdd switch_rail_vss cmfb_switches
     start_cell kaptrim_cmfb
-    set nets {OUTP OUTN VCM VBN CMFB P1 P2 BOT1P TOP1P BOT2P TOP2P BOT1N TOP1N BOT2N TOP2N}
+    # CMFB and the top plates stay well away from the phases. With P1 beside
+    # CMFB the extraction gave 11 fF from P1 against 1.3 fF from P2, worth
+    # 45 mV of output CM between the phases. OUTP and OUTN flank the phases,
+    # so each edge kicks the driven outputs in opposite directions.
+    set nets {OUTP P1 P2 OUTN BOT1P BOT2P BOT1N BOT2N VCM VBN CMFB TOP1P TOP2P TOP1N TOP2N}
     set buses [bus_stack $nets -1.9]
     set x1 $switch_left
     set x2 [expr {$switch_left + $cmfb_switches * $switch_width}]
