@@ -51,8 +51,8 @@ proc draw_cmfb {} {
     # the two middle slots stay empty
     set y_caps 13.3
     foreach {column count top bottom} {
-        0 2 TOP1P BOT1P  1 2 TOP2P BOT2P  2 2 CMFB OUTP
-        5 2 CMFB OUTN    6 2 TOP1N BOT1N  7 2 TOP2N BOT2N
+        0 3 TOP1P BOT1P  1 3 TOP2P BOT2P  2 2 CMFB OUTP
+        5 2 CMFB OUTN    6 3 TOP1N BOT1N  7 3 TOP2N BOT2N
     } {
         set x [expr {$column * 2 * $switch_width + 2.73}]
         cap_column $x $y_caps $count 4.85 5.8 $x [expr {$x + 3.2}] [expr {$y_caps - 4.6}] \
