@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 2100 30 0 1 {name=l8 sig_type=std_logic lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C5 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=TOP1P}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=BOT1P}
-T {Cs, 3 x 50 fF a bank and side: the switch charge left on each bank shifts the output CM by about q/Cs, so Cs is 1.5 Cc} 90 180 0 0 0.2 0.2 {}
+T {Cs, 3 x 50 fF a bank and side, 1.5 Cc: each phase leaves 40 % of the CM error} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=C6 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l11 sig_type=std_logic lab=TOP1P}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l12 sig_type=std_logic lab=BOT1P}
