@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l49 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {unit of the tails, 1 uA/um} 90 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M13 W=30 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M13 W=39 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l52 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l53 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {10 uA} 790 780 0 0 0.2 0.2 {}
+T {13 uA, 1.3 units: the OTA sinks carry 20 to 40 % more than two units, and switch charge adds to it} 790 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M14 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l56 sig_type=std_logic lab=VBNX}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l57 sig_type=std_logic lab=VBN}
