@@ -17,8 +17,9 @@ kaptrim input CM hold rest point
 .include cells.spice
 .param vref=1.2
 * Junction gmin of 10 fS: the loop bench's 10 pS drains the teraohm filter
-* nodes and the inputs and moves them by hundreds of mV. Check the log for a
-* transient operating point, which is no answer.
+* nodes and the inputs and moves them by hundreds of mV. Plain Newton fails
+* at tt and ss_cold, so a 1 ms pseudo-transient ramp gives it its start;
+* the log must say that it finished.
 .option gmin=1e-14
 
 * supplies, static phases, reset released
@@ -56,6 +57,7 @@ Rcmdc    cmref cmfb 1e10
 
 .control
 set num_threads=1
+optran 0 0 0 100n 1m 0
 op
 let in_cm = (v(inp)+v(inn))/2
 let out_cm = (v(aoutp)+v(aoutn))/2

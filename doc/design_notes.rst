@@ -601,8 +601,8 @@ run; a larger bank moved it only from 61 to 54 mV). With the hold of note 32
 the channel at fs_hot and +-1.8 pF read inputs' CM drift -6.1 and -6.5 V/s,
 settling 0.082 and 0.102 %, gain error -3.0 and -3.1 %, against -1.7 and
 -2.4 V/s, 0.027 and 0.064 % and -1.16 and -1.29 % with the single bank. The
-double bank is therefore not in the core, and the alternation stays on the
-pending list until the CMFB's reference follows the OTA's CM control.
+double bank was therefore left out at first. Note 37 gives the offset's
+cause and the double bank as it now stands in the core.
 
 A larger extraction also slowed KLU: the first double-bank layout's channel
 run at fs_hot passed 46 CPU minutes unfinished, and a 2.5 us copy needed
@@ -696,3 +696,41 @@ phase margin 65.9 deg at fs_hot (one run each, helper clone of 22fb3db).
 During the overload HOLD still swings down to 0.27 to 0.38 V and ends at
 0.75 V, and the outputs still reach 0 V on the low side, where the reset
 nfet leaks 40 pA at fs_hot.
+
+37 Double-bank CMFB on a larger VBN
+===================================
+
+The double bank of note 33 held the output CM 54 mV above VCM at fs_hot and
+31 mV at tt. Copies of the channel runs with CMFB, VBN and the bank plates
+saved split it in two. The OTA's sinks need more than the two units that
+VBN sets: the output branch carries 24.6 uA at tt and 34.7 uA at fs_hot
+against 19.5 and 26.6 uA from two units at VBN, because the tail runs about
+6 % under its mirror at 0.2 V of VDS, so the pair takes less than the fold
+gives. That put CMFB 17.6 mV (tt) and 32.5 mV (fs_hot) above VBN. The banks'
+switches left a net 2.1 to 3.2 fC of electrons per bank and side on 150 fF,
+another 14 to 22 mV.
+
+VBN is now made from 1.3 units (M13 of the bias at 39/4), which covers both
+parts. On the extracted core the output CM then sits +9.7 mV from VCM at
+fs_hot, -3.1 mV at tt, -5.4 mV at ss_hot and -24.8 mV at ff_hot, and
+alternates by 0.5 to 1.7 mV, against 65 mV at fs_hot with one bank. At
+fs_hot and +1.8 pF settling reads 0.037 % and the gain error -1.12 %,
+with the overload clamps of note 36 (merged core, one run each). Power at
+tt rose from 0.938 to 0.944 mW.
+
+Two other references were tried on copies of the extraction and left out.
+A switched-capacitor integrator low-passing CMFB into the reference caught
+the banks' switch charge on its own node and read +56 to +65 mV. A replica
+of the output branch in the bias (a fold copy less a tail copy into a sink
+finger) read 50 to 80 mV high over the corners, because the difference of
+two large currents multiplies any VDS error about eleven times and the
+tail copy's drain cannot sit where the OTA's does without VCM in the bias.
+The fixed ratio does not track the corners, so ff_hot, where the tail has
+more VDS and the fast PMOS lowers the switch charge, sits 25 mV low.
+
+At a zero baseline the settling figure at fs_hot rose from 0.144 % to
+0.305 %. It is set by the first edge after the release, whose step is
+23 mV, and its 0.071 mV error is the zero plateau's ramp of 0.03 to
+0.05 mV per half period, the inputs' CM drift of about -2.1 V/s through
+the 1.15 pF sensor-to-dummy imbalance. With one bank that ramp alternated
+by phase and this edge fell in its small phase.
