@@ -272,12 +272,12 @@ their covering tests or runs are listed below.
      - The output CM alternated by phase, 67 mV peak to peak at fs_hot, and
        the OTA gain row did not cover the settled full-scale swing.
      - medium
-     - The OTA gain bench sweeps +-0.40 V a side. A double-bank CMFB removed
-       the alternation but left the CM 54 mV high and broke DC1's drift, so
-       it was left out (design note 33).
-     - Row ota_dc_gain at +-0.40 V a side, every corner. The alternation is
-       printed by the channel bench (output_cm_alternation_mv) and stands on
-       the pending list with no row.
+     - The OTA gain bench sweeps +-0.40 V a side. A double-bank CMFB, with
+       VBN made from 1.3 units so the output CM sits near VCM (design notes
+       33 and 37).
+     - Row ota_dc_gain at +-0.40 V a side, every corner; rows
+       output_cm_alternation (5 mV) and output_cm_offset (+-40 mV) from
+       the channel bench, five baselines, every corner.
    * - DC5
      - HOLD coupled 55.75 fF to INN and 53.31 fF to INP, and SENSE 4.42 and
        1.24 fF.
