@@ -17,9 +17,10 @@ kaptrim input CM hold rest point
 .include cells.spice
 .param vref=1.2
 * Junction gmin of 10 fS: the loop bench's 10 pS drains the teraohm filter
-* nodes and the inputs and moves them by hundreds of mV. Plain Newton fails
-* at tt and ss_cold, so a 1 ms pseudo-transient ramp gives it its start;
-* the log must say that it finished.
+* nodes and the inputs and moves them by hundreds of mV. Check the log for a
+* transient operating point, which is no answer. Started instead from a
+* 1 ms pseudo-transient (optran 0 0 0 100n 1m 0 before op), with the reset
+* released through the supply ramp, it finds the hold latched low.
 .option gmin=1e-14
 
 * supplies, static phases, reset released
@@ -49,7 +50,7 @@ C1       plate1 inp  5p
 C2       plate2 inp  5p
 
 * ideal output CM loop for the operating point
-Ecm      cmref 0 value = {v(vbn) + 10*((v(aoutp)+v(aoutn))/2 - v(vcm))}
+Ecm      cmref 0 value = {v(vbn) + 1000*((v(aoutp)+v(aoutn))/2 - v(vcm))}
 Rcmdc    cmref cmfb 1e10
 
 .nodeset v(inp)=0.8 v(inn)=0.8 v(aoutp)=0.8 v(aoutn)=0.8 v(vcm)=0.8
@@ -57,7 +58,6 @@ Rcmdc    cmref cmfb 1e10
 
 .control
 set num_threads=1
-optran 0 0 0 100n 1m 0
 op
 let in_cm = (v(inp)+v(inn))/2
 let out_cm = (v(aoutp)+v(aoutn))/2
