@@ -695,7 +695,17 @@ ss_cold and ss_hot. At fs_hot and +1.8 pF the channel read settling
 phase margin 65.9 deg at fs_hot (one run each, helper clone of 22fb3db).
 During the overload HOLD still swings down to 0.27 to 0.38 V and ends at
 0.75 V, and the outputs still reach 0 V on the low side, where the reset
-nfet leaks 40 pA at fs_hot.
+nfet leaks 40 pA at fs_hot. With the overload held for ten periods instead
+of three (copies of the merged core's overload runs, outside CI) HOLD
+dipped to 0.249 V at fs_hot and 0.139 V at ss_cold and came back to 0.718
+and 0.786 V with no reset, and +80 fF read -1.70 % and +0.22 %.
+
+The clamps cost some of the release row's margin. Released at fs_hot with
++160 fF applied, the output reaches 1.40 V, where the clamp already draws
+current, and the reading moved from -1.95 % to -2.67 % with the clamps
+alone, to -2.84 % with the double-bank CMFB of note 37 alone (whose lower
+output CM takes the low side to 0.28 V), and to -2.92 % with both (one run
+each; the row's limit is 4 %).
 
 37 Double-bank CMFB on a larger VBN
 ===================================
