@@ -726,7 +726,9 @@ fs_hot, -3.1 mV at tt, -5.4 mV at ss_hot and -24.8 mV at ff_hot, and
 alternates by 0.5 to 1.7 mV, against 65 mV at fs_hot with one bank. At
 fs_hot and +1.8 pF settling reads 0.037 % and the gain error -1.12 %,
 with the overload clamps of note 36 (merged core, one run each). Power at
-tt rose from 0.938 to 0.944 mW.
+tt rose from 0.938 to 0.944 mW, and the resolution estimate at ss_hot from
+7.06 to 7.53 aF (the clamps alone left it at 7.06 aF). Whether the larger
+VBN or the second bank's load on the outputs raised it was not run.
 
 Two other references were tried on copies of the extraction and left out.
 A switched-capacitor integrator low-passing CMFB into the reference caught
