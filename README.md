@@ -27,9 +27,9 @@ plate drive form the drawn core, kaptrim_core, laid out in Magic.
 ## 1 Results
 
 The figures below come from `signoff run` on both configurations inside
-`.ci/run` on a clean clone of commit b129355 (2026-12-22), on the 8-core
+`.ci/run` on a clean clone of commit 2d7c727 (2026-12-23), on the 8-core
 design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
-the overload row and the model row open, and that of
+the model row open, and that of
 signoff/kaptrim_core.toml SIGNOFF PASS. The core (amplifier, input CM
 hold, pseudo-resistors, reset switches, CMFB, demodulator, plate drive and
 the Cf pair) is drawn, and every row whose bench instantiates it simulates
@@ -41,23 +41,23 @@ because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.457 % (code 22, residual +16.8 fF) | tt | extracted core |
-| function, same run at every corner | within +-4 % | -1.29 % | ff_hot | extracted core |
-| gain at +80 fF after trim | within +-4 % | -1.29 % | ff_hot | extracted core |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.027 % | fs_hot | extracted core |
-| offset, 16 fixed-seed samples | within +-2 fF | +0.0103 fF | tt, sample 15 | extracted core |
-| resolution in 2 kHz | at most 10 aF | 7.06 aF | ss_hot | schematic, .noise estimate |
-| residual after trim, five baselines | within +-60 fF | -40.0 fF | ss_cold, -0.6 pF | extracted core |
-| phase margin, all amplifier loops | at least 60 deg | 65.8 deg (NMOS-side booster) | fs_hot | schematic |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.315 % (code 22, residual +16.8 fF) | tt | extracted core |
+| function, same run at every corner | within +-4 % | -1.23 % | ff_hot | extracted core |
+| gain at +80 fF after trim | within +-4 % | -1.23 % | ff_hot | extracted core |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.037 % | fs_hot | extracted core |
+| offset, 16 fixed-seed samples | within +-2 fF | -0.0038 fF | tt, sample 15 | extracted core |
+| resolution in 2 kHz | at most 10 aF | 7.53 aF | ss_hot | schematic, .noise estimate |
+| residual after trim, five baselines | within +-60 fF | -40.0 fF | ss_hot, -0.6 pF | extracted core |
+| phase margin, all amplifier loops | at least 60 deg | 65.7 deg (NMOS-side booster) | fs_hot | schematic |
 | bias start-up after a 1 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
-| power, VDD and VREF | at most 1.3 mW | 0.938 mW | tt | extracted core |
+| power, VDD and VREF | at most 1.3 mW | 0.944 mW | tt | extracted core |
 | model gain against transistors | within +-2 % | not built | | pending |
 | trim testbench failures | 0 | 0 | Icarus | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow corner, 5 % derate | at least 0 | 7.09 ns | ss 100 C 1.60 V | routed netlist |
 | hold slack, fast corner, 5 % derate | at least 0 | 0.236 ns | ff -40 C 1.95 V | routed netlist |
 | route and antenna violations | 0 | 0 | | routed layout of the logic |
-| resolution, stretch | at most 5 aF | 7.06 aF | ss_hot | schematic, missed |
+| resolution, stretch | at most 5 aF | 7.53 aF | ss_hot | schematic, missed |
 | nonlinearity, stretch | at most 0.5 % | not built | | pending |
 
 The project adds rows of its own, listed below.
@@ -66,18 +66,20 @@ The project adds rows of its own, listed below.
 |---|---|---|---|---|
 | switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold | schematic |
 | OTA DC gain at the centre and at +-0.40 V a side | at least 80 dB | 89.7 dB | ss_hot | schematic |
-| reading after a release at +-160 fF | within +-4 % | -1.95 % | fs_hot, +160 fF | extracted core |
-| inputs' CM drift after the final release | within +-5 V/s | -2.36 V/s | fs_hot, -1.8 pF | extracted core |
-| +80 fF read after a 2 pF overload | within +-4 % | -64.8 %, missed (+0.33 % or less elsewhere) | fs_hot | extracted core |
+| reading after a release at +-160 fF | within +-4 % | -2.95 % | ff_hot, +160 fF | extracted core |
+| inputs' CM drift after the final release | within +-5 V/s | -4.55 V/s | ff_hot, -1.8 pF | extracted core |
+| output CM alternation by phase after trim | at most 5 mV | 1.78 mV | ff_hot, -1.8 pF | extracted core |
+| output CM offset from VCM after trim | within +-40 mV | -25.4 mV | ff_hot, -1.8 pF | extracted core |
+| +80 fF read after a 2 pF overload | within +-4 % | -1.68 % | fs_hot | extracted core |
 | TRIM_CLK edge to drive edge | at least 20 ns | 25.5 ns | fs_hot | schematic |
 | CLK to rising TRIM_CLK | at least 12 ns | 15.7 ns | fs_hot | schematic |
 | comparator decision | at most 10 ns | 6.06 ns | ss_cold | schematic |
 | comparator wrong decisions | 0 | 0 | every corner | schematic |
 | plate settling to 0.1 % | at most 500 ns | 4.68 ns | ss_hot | schematic |
 | DAC reach at code 63 | at least 2.52 pF | 2.528 pF | tt | schematic |
-| offset from coupling, no mismatch | within +-1 fF | +0.0070 fF | tt | extracted core |
-| resolution with margin | at most 8 aF | 7.06 aF | ss_hot | schematic |
-| power after the noise sizing | at most 1.0 mW | 0.938 mW | tt | extracted core |
+| offset from coupling, no mismatch | within +-1 fF | -0.0009 fF | tt | extracted core |
+| resolution with margin | at most 8 aF | 7.53 aF | ss_hot | schematic |
+| power after the noise sizing | at most 1.0 mW | 0.944 mW | tt | extracted core |
 | start-up after a 10 us ramp | at least 0.9 | 1.00 | every corner | schematic |
 | start-up after a 10 ms ramp | at least 0.9 | 1.00 | every corner | schematic |
 | feedback capacitance of the drawn core | 198 to 202 fF | 200.7 fF | tt | extracted core (kaptrim_core.toml) |
@@ -93,24 +95,28 @@ extraction's resolution of 1 aF.
 
 The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
 (ff_hot, fs_hot) at +0.9 pF, and 44, 38, 38, 52 and 52 at +1.8 pF. The
-output CM still alternates by phase, by 65 mV peak to peak at fs_hot,
-40 mV at ff_hot and 13 to 18 mV elsewhere; a double-bank CMFB that removed
-it raised the output CM and the inputs' drift, so it was left out (design
-note 33). Each output side swings at most 0.46 V from VCM after trim
-(fs_hot, -1.8 pF, a transient peak). At fs_hot the channel does not recover
-within the bench from a 2 pF overload, while it does from 1 pF (design note
-34). At a zero baseline the settling figure reads 0.144 % at fs_hot and
-0.102 % at ff_hot, outside the +1.8 pF condition of the settling row. One
-channel run on the extracted core takes about 260 s of CPU at tt and 270 to
-290 s at fs_hot with a 0.1 fC charge tolerance (design note 29). Runs made
-outside CI (the noise contributors, the 5 aF attempt, the crossings, the
-trim under mismatch) are recorded in the kaptrim plan review record,
-section 5, with the commits they ran on. That CI run took 38 min 47 s of
-wall time and 282 CPU-minutes, over the 200 CPU-minutes that a 2-core
-machine would allow, which the pending list holds.
+output CMFB is double-banked, and its reference VBN is made from 1.3 bias
+units, so the output CM alternates by phase by 1.8 mV or less and sits
+within 25.4 mV of VCM at every corner (design notes 33 and 37). Hvt clamps
+on the amplifier's outputs keep an overload from driving them near VDD,
+where the reset switches' pfets leaked charge into the inputs, so the
+channel now recovers from a 2 pF overload at every corner (design note 36);
+they and the double bank moved the release reading at fs_hot and +160 fF
+from -1.95 % to -2.92 %. Each output side swings at most 0.44 V from VCM
+after trim (a transient peak). At a zero baseline the settling figure
+reads 0.266 % at fs_hot and 0.171 % at ff_hot, outside the +1.8 pF
+condition of the settling row, and the input CM hold has a second, latched
+rest point at every corner that no run has yet reached after a reset; both
+stand on the pending list. One channel run on the extracted core takes 305
+to 330 s of CPU with six side by side (design note 35). Runs made outside
+CI (the noise contributors, the 5 aF attempt, the crossings, the trim under
+mismatch) are recorded in the kaptrim plan review record, section 5, with
+the commits they ran on. That CI run took 38 min 23 s of wall time and 278
+CPU-minutes, over the 200 CPU-minutes that a 2-core machine would allow,
+which the pending list holds.
 
-The plot below shows the nominal channel run at tt and +0.9 pF of the trim
-mismatch record (extracted core, commit 0404142); doc/plot_channel.py makes
+The plot below shows the channel run at tt and +0.9 pF of that CI run
+(extracted core, commit 2d7c727); doc/plot_channel.py makes
 it from a run's waveforms (`python3 doc/plot_channel.py
 build/signoff/kaptrim/spec/channel/tt_baseline_0.9p/channel.dat
 doc/plots/channel_tt.png TITLE`). The search sets the sign and then bits 5
@@ -122,7 +128,7 @@ period.
 
 The drawn core is shown below, made from build/layout/kaptrim_core.gds by
 `$PYTHON_EXE doc/plot_layout.py build/layout/kaptrim_core.gds
-doc/plots/core_layout.png 900` (layout of commit b129355). The OTA sits at
+doc/plots/core_layout.png 900` (layout of commit 2d7c727). The OTA sits at
 the centre with its common-centroid input pair, the Cf pair and reset
 switches above it, the two feedback pseudo-resistors left and right, the
 input CM hold at the top with its filters and SERVO and QUIET capacitors to
@@ -131,8 +137,8 @@ the upper right, and the CMFB, demodulator and plate drive below.
 ![Drawn core](doc/plots/core_layout.png)
 
 A figure that misses its limit, and every part not built yet, stands on
-the pending list (`signoff/pending`) with its reason. The overload row at
-fs_hot, the real-number model and the datasheet are among them.
+the pending list (`signoff/pending`) with its reason. The real-number
+model, the datasheet and the CI time are among them.
 
 ## 2 Sign-off
 
