@@ -738,7 +738,10 @@ finger) read 50 to 80 mV high over the corners, because the difference of
 two large currents multiplies any VDS error about eleven times and the
 tail copy's drain cannot sit where the OTA's does without VCM in the bias.
 The fixed ratio does not track the corners, so ff_hot, where the tail has
-more VDS and the fast PMOS lowers the switch charge, sits 25 mV low.
+more VDS and the fast PMOS lowers the switch charge, sits 25 mV low. Nor
+does it track mismatch: in the trim mismatch record of the review record
+(one bank, tt) the output CM offset spread with a sigma of 19 mV over 8
+samples, and the row on the offset holds the nominal run only.
 
 At a zero baseline the settling figure at fs_hot rose from 0.144 % to
 0.305 %. It is set by the first edge after the release, whose step is

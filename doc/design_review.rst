@@ -542,3 +542,14 @@ code 22 in every sample, as in the nominal run. The residual read 16.57 to
 -0.43 to -0.16 % against -0.46 %. The output CM offset spread from -7.5 to
 +49.7 mV (sigma 19 mV, nominal +18.9 mV), and the power from 0.927 to
 1.003 mW (nominal 0.938 mW). The runs took 257 s of CPU each.
+
+Channel at 1.7 V at the hot corners
+-----------------------------------
+
+The channel bench was run at fs_hot and ff_hot with VDD at 1.7 V instead of
+1.9 V and a -1.8 pF baseline, on copies of the CI run folders of commit
+2d7c727 (extracted core). At fs_hot it read gain error -1.19 %, settling
+0.055 %, inputs' CM drift -1.75 V/s, output CM alternation 1.67 mV and
+offset +9.8 mV; at ff_hot -1.29 %, 0.048 %, -3.47 V/s, 1.45 mV and
+-23.5 mV. Both searches ended at code 52 with sign 1, as at 1.9 V.
+
