@@ -553,3 +553,18 @@ The channel bench was run at fs_hot and ff_hot with VDD at 1.7 V instead of
 offset +9.8 mV; at ff_hot -1.29 %, 0.048 %, -3.47 V/s, 1.45 mV and
 -23.5 mV. Both searches ended at code 52 with sign 1, as at 1.9 V.
 
+The input CM hold over a millisecond
+------------------------------------
+
+The overload bench without its overload (fixed code, zero baseline, reset
+released at 40 us, +80 fF from 113 us) was run to 1 ms at tt, ss_hot and
+fs_hot on copies of the CI run folders of commit 2d7c727, with HOLD, SERVO
+and the inputs' CM read every 100 us. At tt HOLD settled at 0.801 V and
+SERVO at 0.802 V within 300 us, and the inputs' CM stayed at 0.766 V. At
+ss_hot HOLD rose from 0.793 to 0.800 V between 200 us and 1 ms, SERVO stayed
+at 0.788 V and the inputs' CM moved from 0.7435 to 0.7441 V. At fs_hot HOLD
+rose from 0.832 to 0.877 V at a falling rate (87 V/s at 350 us, 22 V/s at
+950 us), SERVO from 0.804 to 0.807 V, and the inputs' CM fell from 0.792 to
+0.790 V, at -3.3 V/s at the end. The hold's devices were in their range
+throughout. Each run took 22 to 26 CPU-minutes.
+
