@@ -575,8 +575,10 @@ corners are not shown.
 The hold's devices stay in saturation there. While the inputs move toward
 that point the drift is estimated near 7 V/s at fs_hot (HOLD's ramp through
 the injection capacitors over the inputs' total capacitance); a 1 ms
-fixed-code run to show it was stopped at 275 us after 25 minutes. Both stay
-on the pending list.
+fixed-code run to show it was stopped at 275 us after 25 minutes. Later
+1 ms runs of the merged core of notes 36 and 37 at tt, ss_hot and fs_hot
+kept the hold in range and read -3.3 V/s at fs_hot at 1 ms (kaptrim plan
+review record, section 5). The rest points stay on the pending list.
 
 Couplings into the inputs from the extraction (DC5), in fF: HOLD to INP and
 INN 53.31 and 55.75 before, 52.69 and 52.12 after, with the hold capacitors'
@@ -739,8 +741,8 @@ two large currents multiplies any VDS error about eleven times and the
 tail copy's drain cannot sit where the OTA's does without VCM in the bias.
 The fixed ratio does not track the corners, so ff_hot, where the tail has
 more VDS and the fast PMOS lowers the switch charge, sits 25 mV low. Nor
-does it track mismatch: in the trim mismatch record of the review record
-(one bank, tt) the output CM offset spread with a sigma of 19 mV over 8
+does it track mismatch: in the trim mismatch record of the kaptrim plan
+review record, section 5 (one bank, tt), the output CM offset spread with a sigma of 19 mV over 8
 samples, and the row on the offset holds the nominal run only.
 
 At a zero baseline the settling figure at fs_hot rose from 0.144 % to
