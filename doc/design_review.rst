@@ -245,9 +245,9 @@ their covering tests or runs are listed below.
        switches, and SERVO carries 8 pF (design note 32).
      - Settling row on the extracted core at every corner; row
        input_cm_drift (5 V/s, channel bench, five baselines, every corner).
-       The rest point after milliseconds is shown at fs_hot and ff_hot
-       only, and the drift after 226 us is not run; both are on the
-       pending list.
+       The rest point with the clocks stopped is shown at fs_hot and
+       ff_hot only, and is on the pending list; 1 ms runs at tt, ss_hot
+       and fs_hot are in section 5.
    * - DC2
      - About a tenth of the drawn Cf was wiring and fringe that does not
        follow the MIM corner, about -1.4 % of gain at cap_low.
