@@ -576,9 +576,10 @@ The hold's devices stay in saturation there. While the inputs move toward
 that point the drift is estimated near 7 V/s at fs_hot (HOLD's ramp through
 the injection capacitors over the inputs' total capacitance); a 1 ms
 fixed-code run to show it was stopped at 275 us after 25 minutes. Later
-1 ms runs of the merged core of notes 36 and 37 at tt, ss_hot and fs_hot
-kept the hold in range and read -3.3 V/s at fs_hot at 1 ms (kaptrim plan
-review record, section 5). The rest points stay on the pending list.
+1 ms runs of the merged core of notes 36 and 37 at every corner kept the
+hold in range and read the inputs' CM drift at -3.3 V/s at fs_hot and
+-2.1 V/s at ff_hot at 1 ms (kaptrim plan review record, section 5). The
+rest points stay on the pending list.
 
 Couplings into the inputs from the extraction (DC5), in fF: HOLD to INP and
 INN 53.31 and 55.75 before, 52.69 and 52.12 after, with the hold capacitors'

@@ -246,8 +246,8 @@ their covering tests or runs are listed below.
      - Settling row on the extracted core at every corner; row
        input_cm_drift (5 V/s, channel bench, five baselines, every corner).
        The rest point with the clocks stopped is shown at fs_hot and
-       ff_hot only, and is on the pending list; 1 ms runs at tt, ss_hot
-       and fs_hot are in section 5.
+       ff_hot only, and is on the pending list; 1 ms runs at every
+       corner are in section 5.
    * - DC2
      - About a tenth of the drawn Cf was wiring and fringe that does not
        follow the MIM corner, about -1.4 % of gain at cap_low.
@@ -557,14 +557,18 @@ The input CM hold over a millisecond
 ------------------------------------
 
 The overload bench without its overload (fixed code, zero baseline, reset
-released at 40 us, +80 fF from 113 us) was run to 1 ms at tt, ss_hot and
-fs_hot on copies of the CI run folders of commit 2d7c727, with HOLD, SERVO
-and the inputs' CM read every 100 us. At tt HOLD settled at 0.801 V and
+released at 40 us, +80 fF from 113 us) was run to 1 ms at every corner on
+copies of the CI run folders of commit 2d7c727, with HOLD, SERVO and the
+inputs' CM read every 100 us. At tt HOLD settled at 0.801 V and
 SERVO at 0.802 V within 300 us, and the inputs' CM stayed at 0.766 V. At
 ss_hot HOLD rose from 0.793 to 0.800 V between 200 us and 1 ms, SERVO stayed
 at 0.788 V and the inputs' CM moved from 0.7435 to 0.7441 V. At fs_hot HOLD
 rose from 0.832 to 0.877 V at a falling rate (87 V/s at 350 us, 22 V/s at
 950 us), SERVO from 0.804 to 0.807 V, and the inputs' CM fell from 0.792 to
-0.790 V, at -3.3 V/s at the end. The hold's devices were in their range
-throughout. Each run took 22 to 26 CPU-minutes.
+0.790 V, at -3.3 V/s at the end. At ff_hot HOLD rose from 0.841 to
+0.865 V (48 V/s at 250 us, 14 V/s at 950 us), SERVO stayed at 0.821 V and
+the inputs' CM fell from 0.7564 to 0.7550 V, at -2.1 V/s at the end. At
+ss_cold HOLD settled from 0.786 to 0.782 V, SERVO stayed at 0.785 V and the
+inputs' CM at 0.760 V. The hold's devices were in their range throughout.
+Each run took 20 to 26 CPU-minutes.
 
