@@ -31,17 +31,17 @@ proc ota_split {nf pieces} {
 # the bounding box, in the cell's own um.
 proc ota_device {type w l nf} {
     global ota_pins
-    set prefix [dict get {nfet n pfet p pfet_hvt h} $type]
+    lassign [dict get {
+        nfet     {n nfet_01v8_lvt}
+        pfet     {p pfet_01v8_lvt}
+        pfet_hvt {h pfet_01v8_hvt}
+    } $type] prefix model
     set name [string map {. p} [format kaptrim_ota_%s_%g_%g_%d $prefix $w $l $nf]]
     if {[info exists ota_pins($name)]} {return $name}
     file delete -force $name.mag
     load $name -silent
     box values 0 0 0 0
-    if {$type eq "pfet_hvt"} {
-        set device sky130::sky130_fd_pr__pfet_01v8_hvt
-    } else {
-        set device sky130::sky130_fd_pr__${type}_01v8_lvt
-    }
+    set device sky130::sky130_fd_pr__$model
     ${device}_draw [dict merge [${device}_defaults] \
         [dict create w $w l $l nf $nf topc 1 botc 0 viagt 100]]
     property FIXED_BBOX ""
