@@ -576,7 +576,7 @@ The hold's devices stay in saturation there. While the inputs move toward
 that point the drift is estimated near 7 V/s at fs_hot (HOLD's ramp through
 the injection capacitors over the inputs' total capacitance); a 1 ms
 fixed-code run to show it was stopped at 275 us after 25 minutes. Later
-1 ms runs of the merged core of notes 36 and 37 at every corner kept the
+1 ms runs of commit 2d7c727, with notes 36 and 37, at every corner kept the
 hold in range and read the inputs' CM drift at -3.3 V/s at fs_hot and
 -2.1 V/s at ff_hot at 1 ms (kaptrim plan review record, section 5). The
 rest points stay on the pending list.
@@ -665,6 +665,10 @@ reading points (0 and +-0.8 V differential) instead of the whole 1.8 V, and
 reads 108.848, 89.707 and 94.564 dB at tt, ss_hot and fs_hot as before, in
 11 s instead of 112 s.
 
+With the clamps of note 36 and the double bank of note 37 a channel run
+took 305 to 330 s of CPU at tt, ss_hot, ff_hot and fs_hot, six side by side
+(commit 10d19e8), against 257 to 290 s before them.
+
 36 Overload clamps on the amplifier's outputs
 =============================================
 
@@ -699,7 +703,7 @@ phase margin 65.9 deg at fs_hot (one run each, helper clone of 22fb3db).
 During the overload HOLD still swings down to 0.27 to 0.38 V and ends at
 0.75 V, and the outputs still reach 0 V on the low side, where the reset
 nfet leaks 40 pA at fs_hot. With the overload held for ten periods instead
-of three (copies of the merged core's overload runs, outside CI) HOLD
+of three (copies of the CI run folders of commit 2d7c727, outside CI) HOLD
 dipped to 0.249 V at fs_hot and 0.139 V at ss_cold and came back to 0.718
 and 0.786 V with no reset, and +80 fF read -1.70 % and +0.22 %.
 
@@ -708,7 +712,8 @@ The clamps cost some of the release row's margin. Released at fs_hot with
 current, and the reading moved from -1.95 % to -2.67 % with the clamps
 alone, to -2.84 % with the double-bank CMFB of note 37 alone (whose lower
 output CM takes the low side to 0.28 V), and to -2.92 % with both (one run
-each; the row's limit is 4 %).
+each, of commits 22fb3db, b2d0415 and 10d19e8 against the CI run of
+b129355; the row's limit is 4 %).
 
 37 Double-bank CMFB on a larger VBN
 ===================================
@@ -728,7 +733,7 @@ parts. On the extracted core the output CM then sits +9.7 mV from VCM at
 fs_hot, -3.1 mV at tt, -5.4 mV at ss_hot and -24.8 mV at ff_hot, and
 alternates by 0.5 to 1.7 mV, against 65 mV at fs_hot with one bank. At
 fs_hot and +1.8 pF settling reads 0.037 % and the gain error -1.12 %,
-with the overload clamps of note 36 (merged core, one run each). Power at
+with the overload clamps of note 36 (commit 10d19e8, one run each). Power at
 tt rose from 0.938 to 0.944 mW, and the resolution estimate at ss_hot from
 7.06 to 7.53 aF (the clamps alone left it at 7.06 aF). Whether the larger
 VBN or the second bank's load on the outputs raised it was not run.
