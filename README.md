@@ -27,7 +27,7 @@ plate drive form the drawn core, kaptrim_core, laid out in Magic.
 ## 1 Results
 
 The figures below come from `signoff run` on both configurations inside
-`.ci/run` on a clean clone of commit 2d7c727 (2026-12-23), on the 8-core
+`.ci/run` on a clean clone of commit 23d404b (2026-12-23), on the 8-core
 design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
 the model row open, and that of
 signoff/kaptrim_core.toml SIGNOFF PASS. The core (amplifier, input CM
@@ -111,12 +111,13 @@ stand on the pending list. One channel run on the extracted core takes 305
 to 330 s of CPU with six side by side (design note 35). Runs made outside
 CI (the noise contributors, the 5 aF attempt, the crossings, the trim under
 mismatch) are recorded in the kaptrim plan review record, section 5, with
-the commits they ran on. That CI run took 38 min 23 s of wall time and 278
-CPU-minutes, over the 200 CPU-minutes that a 2-core machine would allow,
-which the pending list holds.
+the commits they ran on. That CI run took 41 min 13 s of wall time and 303
+CPU-minutes (an earlier one of 2d7c727, with the same figures, 38 min 23 s
+and 278), over the 200 CPU-minutes that a 2-core machine would allow, which
+the pending list holds.
 
 The plot below shows the channel run at tt and +0.9 pF of that CI run
-(extracted core, commit 2d7c727); doc/plot_channel.py makes
+(extracted core, commit 2d7c727, whose figures the run of 23d404b repeats); doc/plot_channel.py makes
 it from a run's waveforms (`python3 doc/plot_channel.py
 build/signoff/kaptrim/spec/channel/tt_baseline_0.9p/channel.dat
 doc/plots/channel_tt.png TITLE`). The search sets the sign and then bits 5
