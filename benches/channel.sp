@@ -23,8 +23,11 @@ Rclk     clk_src  clk 1k
 * Sensor in charge form
 * ----------------------------------------------------------------------------
 
-* v(sig) is the signal in fF, stepped mid-phase over 0.5 us
-Vsig     sig 0  PWL(0 0 172.5u 0 173u {step} 197.5u {step} 198u {-step})
+* v(sig) is the signal in fF, stepped mid-phase over 0.5 us. Each signal
+* plateau holds three drive edges: the two after the step are judged for
+* settling and the last two half periods give its level, which the first
+* full period after the step already holds within 0.1 mV (design note 38).
+Vsig     sig 0  PWL(0 0 172.5u 0 173u {step} 187.5u {step} 188u {-step})
 Xsensor  plate1 plate2 membrane sig  kaptrim_bench_sensor baseline={baseline}
 
 * ----------------------------------------------------------------------------
@@ -65,14 +68,18 @@ Adac     [sign_d code5_d code4_d code3_d code2_d code1_d code0_d amp_reset_d don
 +     v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign)
 +     v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
-* KLU, with steps of up to 100 ns between the edges: without a maximum
-* step ngspice holds every step to the 20 ns print step, and with that cap
-* KLU stopped one run at fs_hot and +0.9 pF (design note 28). A charge
-* tolerance of 0.1 fC lets the steps grow through the drive edges, where
-* the extracted nodes' tiny charges held them to picoseconds (note 29).
-.options klu chgtol=1e-13
+* KLU, with steps of up to 200 ns between the edges, and a charge tolerance
+* of 0.1 fC, which lets the steps grow through the drive edges, where the
+* extracted nodes' tiny charges held them to picoseconds (design notes 28
+* and 29). ngspice cuts the truncation tolerance trtol from 7 to 1 in any
+* circuit with an XSPICE device, and d_cosim is one; xtrtol puts back the
+* default that the fixed-code decks run with. At trtol 7 the trapezoidal
+* rule rings from step to step on the settled output, so the run is
+* integrated by Gear (design note 38).
+.options klu chgtol=1e-13 method=gear
 .control
-tran 20n 226u 0 100n uic
+set xtrtol=7
+tran 20n 201u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(plate1) v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) v(sig) v(membrane) v(xchan.dummy) v(vdd) v(vref_src) i(Vdd) i(Vref) i(Vcf) v(cf_drive) v(done) v(oor) v(sign) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -147,15 +147,20 @@ def figures(data):
     vdd = float(np.median(column(data, "v(vdd)")[time > time[-1] / 2]))
     result = {}
 
-    # Cf at the corner, as the charge that the ramp moves over its swing
+    # Cf at the corner, as the reference's current over the ramp's rate in the
+    # middle half of the ramp: an integral over the whole ramp takes half of
+    # the first and last steps, whose length follows the solver's step
     drive = column(data, "v(cf_drive)")
     ramp = np.gradient(drive, time)
     moving = np.nonzero(ramp > 0.01 * ramp.max())[0]
     if len(moving) < 5:
         raise FigureError("no Cf ramp")
-    span = slice(max(moving[0] - 1, 0), moving[-1] + 2)
-    swing = drive[span][-1] - drive[span][0]
-    cf = abs(integral(time[span], column(data, "i(vcf)")[span])) / swing
+    start, end = time[moving[0]], time[moving[-1]]
+    middle = (time > start + (end - start) / 4) & (time < end - (end - start) / 4)
+    if np.count_nonzero(middle) < 3:
+        raise FigureError("fewer than three points in the middle of the Cf ramp")
+    rate = float(np.polyfit(time[middle], drive[middle], 1)[0])
+    cf = float(np.median(np.abs(column(data, "i(vcf)")[middle]))) / rate
     result["cf_ff"] = cf / UNIT
 
     # trim outcome

@@ -50,9 +50,10 @@ Xcfref   cf_drive  kaptrim_bench_cf_reference
 * Samples sit 100 ns ahead of the CLK edges: before the overload, after it
 * at zero, and with the step a period after it was applied.
 .save v(outp) v(outn) i(Vcf)
-* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29)
+* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29), with steps
+* of up to 200 ns, which read within 0.02 points of 100 ns (note 38)
 .options klu chgtol=1e-13
-.tran 20n 130.5u 0 100n uic
+.tran 20n 130.5u 0 200n uic
 .meas tran cf_current  find i(Vcf) at=1.5u
 .meas tran before_a_p  find v(outp) at=54.9u
 .meas tran before_a_n  find v(outn) at=54.9u

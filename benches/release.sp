@@ -34,7 +34,8 @@ Cload_p  outp 0 1p
 Cload_n  outn 0 1p
 Ctrim    trim_clk 0 5f
 
-* Cf's design value at this corner, from the reference driven by a 1 V/us ramp
+* Cf's design value at this corner, from the reference driven by a 1 V/us
+* ramp, as its current in the middle of the ramp times 1 us
 Vcf      cf_drive 0  PWL(0 0 1u 0 2u 1)
 Xcfref   cf_drive  kaptrim_bench_cf_reference
 
@@ -42,21 +43,26 @@ Xcfref   cf_drive  kaptrim_bench_cf_reference
 * Run
 * ----------------------------------------------------------------------------
 
+* The output is read at the ends of the second period after the release,
+* 100 ns ahead of the CLK edges; two periods later it reads up to 0.12
+* points of gain error better at the hot corners (design note 38).
 .save v(outp) v(outn) v(xchan.aoutp) v(xchan.aoutn) v(xchan.vcm) i(Vcf)
-* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29)
-.options klu chgtol=1e-13
-.tran 20n 80.5u uic
-.meas tran cf_charge   integ i(Vcf) from=0.9u to=2.1u
-.meas tran outp_a      find v(outp) at=74.9u
-.meas tran outn_a      find v(outn) at=74.9u
-.meas tran outp_b      find v(outp) at=79.9u
-.meas tran outn_b      find v(outn) at=79.9u
-.meas tran high_p      max v(xchan.aoutp) from=40.1u to=80u
-.meas tran low_p       min v(xchan.aoutp) from=40.1u to=80u
-.meas tran high_n      max v(xchan.aoutn) from=40.1u to=80u
-.meas tran low_n       min v(xchan.aoutn) from=40.1u to=80u
-.meas tran vcm_level   find v(xchan.vcm) at=79.9u
+* KLU and a charge tolerance of 0.1 fC (design notes 28 and 29); steps of
+* up to 100 ns, integrated by Gear, which does not ring from step to step
+* at the longer steps as the trapezoidal rule does (design note 38)
+.options klu chgtol=1e-13 method=gear
+.tran 20n 60.5u 0 100n uic
+.meas tran cf_current  find i(Vcf) at=1.5u
+.meas tran outp_a      find v(outp) at=54.9u
+.meas tran outn_a      find v(outn) at=54.9u
+.meas tran outp_b      find v(outp) at=59.9u
+.meas tran outn_b      find v(outn) at=59.9u
+.meas tran high_p      max v(xchan.aoutp) from=40.1u to=60u
+.meas tran low_p       min v(xchan.aoutp) from=40.1u to=60u
+.meas tran high_n      max v(xchan.aoutn) from=40.1u to=60u
+.meas tran low_n       min v(xchan.aoutn) from=40.1u to=60u
+.meas tran vcm_level   find v(xchan.vcm) at=59.9u
 .meas tran release_out_v      param='(outp_a - outn_a + outp_b - outn_b) / 2'
-.meas tran release_error_pct  param='((outp_a - outn_a + outp_b - outn_b) / 2 / (vref * signal / (2 * abs(cf_charge))) - 1) * 100'
+.meas tran release_error_pct  param='((outp_a - outn_a + outp_b - outn_b) / 2 / (vref * signal / (2 * abs(cf_current) * 1e-6)) - 1) * 100'
 .meas tran release_excursion_v param='max(max(high_p - vcm_level, vcm_level - low_p), max(high_n - vcm_level, vcm_level - low_n))'
 .end

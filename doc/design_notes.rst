@@ -757,3 +757,100 @@ At a zero baseline the settling figure at fs_hot rose from 0.144 % to
 0.05 mV per half period, the inputs' CM drift of about -2.1 V/s through
 the 1.15 pF sensor-to-dummy imbalance. With one bank that ramp alternated
 by phase and this edge fell in its small phase.
+
+38 Truncation tolerance and bench time
+======================================
+
+ngspice cuts its truncation tolerance trtol from 7 to 1 in any circuit
+that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A'
+devices" in every channel log), because the code models of its analog
+library give no truncation error of their own. The channel deck's only
+XSPICE devices are the trim logic in d_cosim and its bridges, so the
+channel ran with a time-step control seven times tighter than the fixed-code
+decks, and the larger `trtol` of note 29 changed nothing because this cut
+overrode it. The control variable `xtrtol` sets the value used instead.
+
+Copies of the channel run at fs_hot and +1.8 pF on the extraction of
+2ac2c21 (one batch of thirteen runs side by side on eight cores, CPU
+seconds by /usr/bin/time, iterations from ngspice's `rusage`) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - CPU, s
+     - iterations
+     - settling, %
+     - drift, V/s
+   * - trapezoidal, trtol 1, 100 ns (before)
+     - 498
+     - 74,371
+     - 0.0373
+     - -1.070
+   * - Gear, trtol 7, 100 ns
+     - 455
+     - 65,225
+     - 0.0375
+     - -1.115
+   * - Gear, trtol 7, 200 ns
+     - 424
+     - 63,437
+     - 0.0342
+     - -0.948
+   * - Gear, trtol 12, 100 ns
+     - 386
+     - 58,528
+     - 0.0421
+     - -1.351
+
+The trapezoidal rule at trtol 7 took a third less CPU, but it rang from
+step to step on the settled output, 0.26073, 0.26045, 0.26072 V at 100 ns
+apart, and the settling figure read 0.279 %. With its damping factor
+`xmu` at 0.4 the ringing went and settling read 0.0388 %, but the inputs'
+CM drift at ff_hot and -1.8 pF read -5.52 V/s against -4.55 V/s, over the
+row's 5 V/s (that blend with the backward Euler rule is only of first
+order, the likely cause, which was not run further). Gear at trtol 7 read -4.55 V/s there, and with a
+200 ns step cap -4.61 V/s, settling 0.0599 % against 0.0611 % and 373 s
+against 454 s in one batch. The channel deck now runs Gear at trtol 7 (the default that
+every other deck keeps) with a 200 ns cap; trtol 12 is not used because it
+loosens the control beyond ngspice's default and moved the drift by a
+quarter at fs_hot. A 300 ns cap saved 1 % more.
+
+The channel's Cf was the integral of the reference's current over the
+ramp divided by the swing. The current is flat at 171.300 fF times the
+ramp's rate through the ramp, but the integral takes half of the first and
+last steps, whose lengths follow the solver: it read 171.37 fF at trtol 1
+and 170.81 fF at trtol 7, which moved the gain error by 0.3 points.
+channel_figures.py now takes the median current over the middle half of
+the ramp over the ramp's rate, which reads 171.300 fF under every setting
+above; the offset and release decks take the current mid-ramp times 1 us,
+as the overload deck did.
+
+Each signal plateau of the channel bench now holds three drive edges
+(15 and 13 us, against 25 and 28 us), and the run ends at 201 us instead of
+226 us. The first full period after a signal step already holds the
+demodulated level within 0.1 mV of the plateau's end (the copy of the run
+above), and with the same solver settings the gain error at fs_hot and
++1.8 pF moved from -1.162 % to -1.165 %. The zero-signal plateau keeps its length: the drift decays after
+the release, and read over a window that ends 5 us earlier it reads
+-5.03 V/s at ff_hot and -1.8 pF against -4.61 V/s.
+
+The fixed-code decks take steps of up to 100 ns, where they held 20 ns
+before. The offset and release decks are integrated by Gear, which read
+-0.00088 fF and -2.902 % at tt and fs_hot against -0.00090 fF and
+-2.921 % at 20 ns, in 137 and 129 s against 177 and 173 s (two batches
+of about the same load). The offset
+deck releases its reset after two periods instead of four and reads a
+period and a half after the release: with equal arms the feedback
+pseudo-resistors carry no signal, and at tt the nominal run and samples 3
+and 9 read -0.0019, -0.0074 and -0.0030 fF against -0.0009, -0.0010 and
+-0.0014 fF, against a limit of 2 fF; with one period of reset they read
+up to 0.031 fF, so two are kept. The release deck keeps its four periods
+of reset (note 29) and reads at the ends of the second period after the
+release instead of the fourth, which is what its row describes and reads
+up to 0.12 points worse at the hot corners: -3.005 % at fs_hot and
+-3.025 % at ff_hot against -2.902 and -2.910 %, +0.244 % at ss_cold
+against +0.263 %, and -0.357 % at tt either way. The overload deck keeps
+the trapezoidal rule, where Gear took 238 s against 200 s, and takes
+steps of up to 200 ns, which read -1.688 % and +0.233 % at fs_hot and
+ss_cold against -1.681 % and +0.218 % in 5 to 7 % less CPU.
