@@ -73,6 +73,14 @@ Cw_enb_c5    xcmfb.x5.enb      0  1f
 Cw_enb_c6    xcmfb.x6.enb      0  1f
 Cw_enb_c7    xcmfb.x7.enb      0  1f
 Cw_enb_c8    xcmfb.x8.enb      0  1f
+Cw_enb_c9    xcmfb.x9.enb      0  1f
+Cw_enb_c10   xcmfb.x10.enb     0  1f
+Cw_enb_c11   xcmfb.x11.enb     0  1f
+Cw_enb_c12   xcmfb.x12.enb     0  1f
+Cw_enb_c13   xcmfb.x13.enb     0  1f
+Cw_enb_c14   xcmfb.x14.enb     0  1f
+Cw_enb_c15   xcmfb.x15.enb     0  1f
+Cw_enb_c16   xcmfb.x16.enb     0  1f
 Cw_enb_d1    xdemod.x1.enb     0  1f
 Cw_enb_d2    xdemod.x2.enb     0  1f
 Cw_enb_d3    xdemod.x3.enb     0  1f
