@@ -854,3 +854,21 @@ against +0.263 %, and -0.357 % at tt either way. The overload deck keeps
 the trapezoidal rule, where Gear took 238 s against 200 s, and takes
 steps of up to 200 ns, which read -1.688 % and +0.233 % at fs_hot and
 ss_cold against -1.681 % and +0.218 % in 5 to 7 % less CPU.
+
+The first CI run with these decks (commit b7cd73a) failed one of its 25
+channel runs, at ss_hot and a zero baseline: the run finished, but its log
+held "Error: time reversal (0.000105033447->0.0001050334314) in Icarus
+Shim VPI!". The trim logic had been advanced to a TRIM_CLK edge inside a
+step that the solver then rejected and retook 15.6 ps earlier. ngspice's
+Icarus shim reports a lead of the logic over the analog time of more than
+one tick of the logic's time, and that tick was the 1 ps precision of the
+RTL's timescale; with trtol 1 the solver had not rejected such a step in
+the CI runs before. The RTL and its co-simulation wrapper now run in whole
+nanoseconds (timescale 1ns / 1ns), against the logic's margins of 12 ns or
+more, so a retake inside one nanosecond is no longer a reversal, and a
+longer one would still be reported. Rerun with 1 ns ticks, that case read
+settling 0.0025 %, drift -0.394 V/s and gain error +0.261 % against
+0.0025 %, -0.400 V/s and +0.261 % in the flagged run, and fs_hot at
++1.8 pF read settling 0.0348 % and drift -0.964 V/s against 0.0342 % and
+-0.948 V/s; neither logged a reversal. The testbenches of the logic keep
+their own 1 ps precision.

@@ -247,7 +247,7 @@ their covering tests or runs are listed below.
        input_cm_drift (5 V/s, channel bench, five baselines, every corner).
        The rest point with the clocks stopped is shown at fs_hot and
        ff_hot only, and is on the pending list; 1 ms runs at every
-       corner are in section 5.
+       corner and 3 ms runs at fs_hot and ff_hot are in section 5.
    * - DC2
      - About a tenth of the drawn Cf was wiring and fringe that does not
        follow the MIM corner, about -1.4 % of gain at cap_low.
@@ -571,4 +571,22 @@ the inputs' CM fell from 0.7564 to 0.7550 V, at -2.1 V/s at the end. At
 ss_cold HOLD settled from 0.786 to 0.782 V, SERVO stayed at 0.785 V and the
 inputs' CM at 0.760 V. The hold's devices were in their range throughout.
 Each run took 20 to 26 CPU-minutes.
+
+The same deck was then run to 3 ms at fs_hot and ff_hot, the two corners
+still drifting at 1 ms, on copies of the CI run folders of commit 23d404b
+(overload set to zero, HOLD, SERVO and the inputs' CM saved, values below
+taken 150 ns before a CLK edge). At fs_hot HOLD peaked at 0.881 V near
+1.5 ms and fell back to 0.869 V at 3 ms (-12.6 V/s over the last 200 us),
+SERVO rose from 0.804 to 0.8125 V (1.9 V/s at the end), and the inputs' CM
+fell from 0.792 to 0.784 V (-2.3 V/s at the end, -3.3 V/s at 1 ms). At
+ff_hot HOLD peaked at 0.869 V near 1.8 ms and read 0.867 V at 3 ms
+(-3.3 V/s), SERVO rose from 0.820 to 0.823 V (0.85 V/s), and the inputs'
+CM fell from 0.756 to 0.751 V (-1.7 V/s at the end, -2.1 V/s at 1 ms).
+Within each period HOLD swung over 0.82 to 0.99 V at fs_hot and 0.80 to
+0.96 V at ff_hot. An exponential fitted to the inputs' CM between 1 and
+3 ms gives a time constant of 4.7 ms and a rest value of 0.773 V at fs_hot,
+and 8.4 ms and 0.737 V at ff_hot; SERVO fits 3.1 and 4.1 ms with rest
+values of 0.818 and 0.827 V. These rest values are extrapolations, not
+reached by a run. The hold's devices' own operating points were not saved
+in these runs. Each took about 60 CPU-minutes.
 

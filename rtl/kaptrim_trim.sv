@@ -2,7 +2,8 @@
 // kaptrim_trim.sv  successive-approximation baseline trim
 // ----------------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+// No delays inside; the benches set the precision they need.
+`timescale 1ns / 1ns
 
 module kaptrim_trim (
     input  logic       TRIM_CLK,

@@ -2,7 +2,13 @@
 // kaptrim_trim_cosim.sv  kaptrim_trim with vector ports for d_cosim
 // ----------------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+// Whole nanoseconds: the co-simulation's digital time then advances in 1 ns
+// ticks. When the analog solver rejects a step after the logic has seen an
+// edge in it and retakes it a few picoseconds earlier, the logic is no more
+// than one tick ahead, which ngspice's Icarus shim accepts; with 1 ps ticks
+// it reports such a retake as a time reversal (design note 38). The logic's
+// own margins are 12 ns or more.
+`timescale 1ns / 1ns
 
 // ngspice hands the first node of each d_cosim port list to the highest bit of
 // the vector, so the instance lists them in the order of the tables below.
