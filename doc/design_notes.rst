@@ -872,3 +872,11 @@ settling 0.0025 %, drift -0.394 V/s and gain error +0.261 % against
 +1.8 pF read settling 0.0348 % and drift -0.964 V/s against 0.0342 % and
 -0.948 V/s; neither logged a reversal. The testbenches of the logic keep
 their own 1 ps precision.
+
+With all of this, `.ci/run` on a clean clone of ae3d259 (eight cores,
+/usr/bin/time) took 23 min 45 s of wall time and 172 CPU-minutes, against
+41 min 13 s and 303 for 23d404b, with every figure of both configurations
+met as before apart from the model row. The 25 channel runs took 7,137 s
+of wall time in all against 11,471 s, the 17 offset runs 960 s against
+3,200 s, the 10 release runs 750 s against 1,663 s and the 5 overload runs
+680 s against 988 s, eight runs side by side in both.

@@ -27,7 +27,7 @@ plate drive form the drawn core, kaptrim_core, laid out in Magic.
 ## 1 Results
 
 The figures below come from `signoff run` on both configurations inside
-`.ci/run` on a clean clone of commit 23d404b (2026-12-23), on the 8-core
+`.ci/run` on a clean clone of commit ae3d259 (2026-12-23), on the 8-core
 design machine. The verdict of signoff/kaptrim.toml was SIGNOFF OPEN, with
 the model row open, and that of
 signoff/kaptrim_core.toml SIGNOFF PASS. The core (amplifier, input CM
@@ -41,11 +41,11 @@ because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.315 % (code 22, residual +16.8 fF) | tt | extracted core |
-| function, same run at every corner | within +-4 % | -1.23 % | ff_hot | extracted core |
-| gain at +80 fF after trim | within +-4 % | -1.23 % | ff_hot | extracted core |
-| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.037 % | fs_hot | extracted core |
-| offset, 16 fixed-seed samples | within +-2 fF | -0.0038 fF | tt, sample 15 | extracted core |
+| function_tt, whole channel at tt, +0.9 pF | within +-4 % | -0.349 % (code 22, residual +16.8 fF) | tt | extracted core |
+| function, same run at every corner | within +-4 % | -1.19 % | ff_hot | extracted core |
+| gain at +80 fF after trim | within +-4 % | -1.19 % | ff_hot | extracted core |
+| settling 2.5 us after an edge, +1.8 pF | at most 0.1 % | 0.041 % | ff_hot | extracted core |
+| offset, 16 fixed-seed samples | within +-2 fF | -0.0076 fF | tt, sample 12 | extracted core |
 | resolution in 2 kHz | at most 10 aF | 7.53 aF | ss_hot | schematic, .noise estimate |
 | residual after trim, five baselines | within +-60 fF | -40.0 fF | ss_hot, -0.6 pF | extracted core |
 | phase margin, all amplifier loops | at least 60 deg | 65.7 deg (NMOS-side booster) | fs_hot | schematic |
@@ -66,18 +66,18 @@ The project adds rows of its own, listed below.
 |---|---|---|---|---|
 | switch on-resistance, 0.3 to 1.3 V | at most 5 kOhm | 2.18 kOhm | ss_cold | schematic |
 | OTA DC gain at the centre and at +-0.40 V a side | at least 80 dB | 89.7 dB | ss_hot | schematic |
-| reading after a release at +-160 fF | within +-4 % | -2.95 % | ff_hot, +160 fF | extracted core |
-| inputs' CM drift after the final release | within +-5 V/s | -4.55 V/s | ff_hot, -1.8 pF | extracted core |
-| output CM alternation by phase after trim | at most 5 mV | 1.78 mV | ff_hot, -1.8 pF | extracted core |
-| output CM offset from VCM after trim | within +-40 mV | -25.4 mV | ff_hot, -1.8 pF | extracted core |
-| +80 fF read after a 2 pF overload | within +-4 % | -1.68 % | fs_hot | extracted core |
+| reading after a release at +-160 fF | within +-4 % | -3.03 % | ff_hot, +160 fF | extracted core |
+| inputs' CM drift after the final release | within +-5 V/s | -4.62 V/s | ff_hot, -1.8 pF | extracted core |
+| output CM alternation by phase after trim | at most 5 mV | 1.77 mV | ff_hot, -1.8 pF | extracted core |
+| output CM offset from VCM after trim | within +-40 mV | -26.0 mV | ff_hot, -1.8 pF | extracted core |
+| +80 fF read after a 2 pF overload | within +-4 % | -1.69 % | fs_hot | extracted core |
 | TRIM_CLK edge to drive edge | at least 20 ns | 25.5 ns | fs_hot | schematic |
 | CLK to rising TRIM_CLK | at least 12 ns | 15.7 ns | fs_hot | schematic |
 | comparator decision | at most 10 ns | 6.06 ns | ss_cold | schematic |
 | comparator wrong decisions | 0 | 0 | every corner | schematic |
 | plate settling to 0.1 % | at most 500 ns | 4.68 ns | ss_hot | schematic |
 | DAC reach at code 63 | at least 2.52 pF | 2.528 pF | tt | schematic |
-| offset from coupling, no mismatch | within +-1 fF | -0.0009 fF | tt | extracted core |
+| offset from coupling, no mismatch | within +-1 fF | -0.0019 fF | tt | extracted core |
 | resolution with margin | at most 8 aF | 7.53 aF | ss_hot | schematic |
 | power after the noise sizing | at most 1.0 mW | 0.944 mW | tt | extracted core |
 | start-up after a 10 us ramp | at least 0.9 | 1.00 | every corner | schematic |
@@ -97,27 +97,31 @@ The trim codes of that run are 22 (tt), 19 (ss_cold, ss_hot) and 26
 (ff_hot, fs_hot) at +0.9 pF, and 44, 38, 38, 52 and 52 at +1.8 pF. The
 output CMFB is double-banked, and its reference VBN is made from 1.3 bias
 units, so the output CM alternates by phase by 1.8 mV or less and sits
-within 25.4 mV of VCM at every corner (design notes 33 and 37). Hvt clamps
+within 26.0 mV of VCM at every corner (design notes 33 and 37). Hvt clamps
 on the amplifier's outputs keep an overload from driving them near VDD,
 where the reset switches' pfets leaked charge into the inputs, so the
 channel now recovers from a 2 pF overload at every corner (design note 36);
 they and the double bank moved the release reading at fs_hot and +160 fF
-from -1.95 % to -2.92 %. Each output side swings at most 0.44 V from VCM
+from -1.95 % to -2.92 %, which the release bench, now read at the end of
+the second period after the release instead of the fourth, gives as
+-3.00 % (design note 38). Each output side swings at most 0.44 V from VCM
 after trim (a transient peak). At a zero baseline the settling figure
-reads 0.266 % at fs_hot and 0.171 % at ff_hot, outside the +1.8 pF
+reads 0.248 % at fs_hot and 0.228 % at ff_hot, outside the +1.8 pF
 condition of the settling row, and the input CM hold has a second, latched
 rest point at every corner that no run has yet reached after a reset; both
-stand on the pending list. One channel run on the extracted core takes 305
-to 330 s of CPU with six side by side (design note 35). Runs made outside
+stand on the pending list. One channel run on the extracted core took 227
+to 334 s of wall time in that CI run, eight side by side, and 339 s of CPU
+at fs_hot and +1.8 pF in a batch of ten (design note 38). Runs made outside
 CI (the noise contributors, the 5 aF attempt, the crossings, the trim under
 mismatch) are recorded in the kaptrim plan review record, section 5, with
-the commits they ran on. That CI run took 41 min 13 s of wall time and 303
-CPU-minutes (an earlier one of 2d7c727, with the same figures, 38 min 23 s
-and 278), over the 200 CPU-minutes that a 2-core machine would allow, which
-the pending list holds.
+the commits they ran on. That CI run took 23 min 45 s of wall time and 172
+CPU-minutes (10,248 s user and 63 s system by /usr/bin/time), within the
+200 CPU-minutes that a 2-core machine's 120 minutes allow; the CI run of
+23d404b, before the bench changes of design note 38, took 41 min 13 s and
+303.
 
 The plot below shows the channel run at tt and +0.9 pF of that CI run
-(extracted core, commit 2d7c727, whose figures the run of 23d404b repeats); doc/plot_channel.py makes
+(extracted core, commit ae3d259); doc/plot_channel.py makes
 it from a run's waveforms (`python3 doc/plot_channel.py
 build/signoff/kaptrim/spec/channel/tt_baseline_0.9p/channel.dat
 doc/plots/channel_tt.png TITLE`). The search sets the sign and then bits 5
