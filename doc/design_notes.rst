@@ -835,8 +835,8 @@ above), and with the same solver settings the gain error at fs_hot and
 the release, and read over a window that ends 5 us earlier it reads
 -5.03 V/s at ff_hot and -1.8 pF against -4.61 V/s.
 
-The fixed-code decks take steps of up to 100 ns, where they held 20 ns
-before. The offset and release decks are integrated by Gear, which read
+The offset and release decks take steps of up to 100 ns, where they held
+20 ns before, and are integrated by Gear, which read
 -0.00088 fF and -2.902 % at tt and fs_hot against -0.00090 fF and
 -2.921 % at 20 ns, in 137 and 129 s against 177 and 173 s (two batches
 of about the same load). The offset
