@@ -879,4 +879,7 @@ With all of this, `.ci/run` on a clean clone of ae3d259 (eight cores,
 met as before apart from the model row. The 25 channel runs took 7,137 s
 of wall time in all against 11,471 s, the 17 offset runs 960 s against
 3,200 s, the 10 release runs 750 s against 1,663 s and the 5 overload runs
-680 s against 988 s, eight runs side by side in both.
+680 s against 988 s, eight runs side by side in both. Copies of the
+channel run with the deck of d8f5865 took 339 s of CPU at fs_hot and
++1.8 pF and 352 s at ff_hot and -1.8 pF in a batch of ten runs side by
+side (a 300 ns cap: 334 and 351 s).
