@@ -862,8 +862,8 @@ Shim VPI!". The trim logic had been advanced to a TRIM_CLK edge inside a
 step that the solver then rejected and retook 15.6 ps earlier. ngspice's
 Icarus shim reports a lead of the logic over the analog time of more than
 one tick of the logic's time, and that tick was the 1 ps precision of the
-RTL's timescale; with trtol 1 the solver had not rejected such a step in
-the CI runs before. The RTL and its co-simulation wrapper now run in whole
+RTL's timescale; none of the 25 channel logs of the CI run of 23d404b,
+at trtol 1, held a reversal. The RTL and its co-simulation wrapper now run in whole
 nanoseconds (timescale 1ns / 1ns), against the logic's margins of 12 ns or
 more, so a retake inside one nanosecond is no longer a reversal, and a
 longer one would still be reported. Rerun with 1 ns ticks, that case read
